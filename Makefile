@@ -6,7 +6,7 @@ PYTHON := build/venv/bin/python
 BENCH ?= function
 CORNER ?= typical
 
-.PHONY: all netlists venv sim typical test ci clean schematics
+.PHONY: all netlists venv sim typical test ci clean
 
 all: netlists ctrl venv
 
@@ -46,8 +46,3 @@ ci: test
 
 clean:
 	rm -rf build
-
-# comparator and delay schematics are typed out from the device tables in xschem/gen
-schematics:
-	python3 xschem/gen/comparator.py > xschem/comparator.sch
-	python3 xschem/gen/delay.py > xschem/delay.sch

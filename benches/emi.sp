@@ -5,16 +5,18 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../spice/monitor.spice
 .include ../spice/core.spice
-.include ../spice/ctrl_cosim.spice
+.include ../spice/ctrl.spice
+.include ../spice/logic_cells.spice
+.include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=5u t_emi=72u t_ovr=1 code_ovr=16 t_imon=0.5u
+.param i_emi=5u t_emi=72u t_ovr=1 code_ovr=16 t_code=1 t_imon=0.5u
 vrefsup refsup avdd 0
 
-* quiet: imon, then vfall; injected: imon, then vfall; then held at vfall + 50 mV for 50 periods
+* quiet: imon at vrail, then vfall; injected: imon at vrail, then vfall; then held at vfall + 50 mV for 50 periods
 vdvdd dvdd 0 pwl(0 0 1u {vdd})
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd})
-vrailpwl railpwl 0 pwl(0 0 10u {vrail} 33u {vrail} 34u 3.03 64u 2.97 65u 2.97 66u 3.12 87u 3.12 88u 3.03 118u 2.97
+vrailpwl railpwl 0 pwl(0 0 10u {vrail} 33u {vrail} 34u 3.03 64u 2.97 65u 2.97 66u {vrail} 87u {vrail} 88u 3.03 118u 2.97
 + 120u {vrail} 182u {vrail})
 
 * bench sample-and-hold: keeps the rail at the quiet falling trip

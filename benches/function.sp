@@ -5,10 +5,12 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../spice/monitor.spice
 .include ../spice/core.spice
-.include ../spice/ctrl_cosim.spice
+.include ../spice/ctrl.spice
+.include ../spice/logic_cells.spice
+.include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=1 code_ovr=16 t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=1 code_ovr=16 t_code=1 t_imon=1
 vrefsup refsup avdd 0
 
 * core supply after the rail; enable with the core supply
@@ -22,18 +24,23 @@ ven en_src 0 pwl(0 0 16.5u 0 16.501u {vdd} 120u {vdd} 120.001u 0 125u 0 125.001u
 * e: 2.7 to 3.6 V at 20 mV/us
 * f: sleep and wake at 3.3 V
 * h: vrise after the wake, then vfall, both at 2 mV/us
+* i: drops to 1.0 and 1.3 V in 20 and 200 ns, held 10 us
 vavdd avdd 0 pwl(0 0 10u 3.3
 + 19.5u 3.3 19.6u 2.0 20.6u 2.0 20.7u 3.3
 + 36u 3.3 36.1u 2.5 37u 2.5 37.1u 3.3
 + 48u 3.3 48.1u 2.5 48.6u 2.5 48.7u 3.3 50.5u 3.3 50.55u 2.8 50.85u 2.8 50.9u 3.3
 + 62u 3.3 62.01u 2.9 62.46u 2.9 62.47u 3.3
 + 72u 3.3 72.5u 2.7 117.5u 3.6 118.5u 3.3
-+ 131u 3.3 131.5u 2.90 132.5u 2.90 133u 3.02 168u 3.09 171u 3.09 172u 3.03 202u 2.97 204u 2.97)
++ 131u 3.3 131.5u 2.90 132.5u 2.90 133u 3.02 168u 3.09 171u 3.09 172u 3.03 202u 2.97 204u 2.97 205u 3.3
++ 216u 3.3 216.02u 1.0 226.02u 1.0 227.02u 3.3
++ 238u 3.3 238.2u 1.0 248.2u 1.0 249.2u 3.3
++ 260u 3.3 260.02u 1.3 270.02u 1.3 271.02u 3.3
++ 282u 3.3 282.2u 1.3 292.2u 1.3 293.2u 3.3 294u 3.3)
 
 .control
 set num_threads=1
 save v(avdd) v(rst_n) v(ready) v(xdut.comp_d) v(xdut.cal_d) v(xdut.hyst_d) v(xdut.por_n)
-tran 50n 204u
+tran 50n 294u
 
 * a: no release before the search after the dip has ended, released by 34 us
 meas tran rst_max_a max v(rst_n) from=0 to=24u
@@ -79,8 +86,19 @@ meas tran vrise_h find v(avdd) when v(xdut.comp_d)=0.5 rise=1 td=133u
 meas tran vfall_h find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=172u
 let ok_h = (vrise_h - vfall_h gt 0.03) and (abs(vfall_h - 3.0) lt 0.025)
 
-let ok = ok_a and ok_b and ok_c and ok_d and ok_e and ok_f and ok_g and ok_h
-print ok_a ok_b ok_c ok_d ok_e ok_f ok_g ok_h vrise_h vfall_h
+* i: released before each drop, low 1 us after it begins
+meas tran rst_i1 find v(rst_n) at=215.9u
+meas tran rst_i2 find v(rst_n) at=217u
+meas tran rst_i3 find v(rst_n) at=237.9u
+meas tran rst_i4 find v(rst_n) at=239u
+meas tran rst_i5 find v(rst_n) at=259.9u
+meas tran rst_i6 find v(rst_n) at=261u
+meas tran rst_i7 find v(rst_n) at=281.9u
+meas tran rst_i8 find v(rst_n) at=283u
+let ok_i = (rst_i1 gt 0.5) and (rst_i2 lt 0.5) and (rst_i3 gt 0.5) and (rst_i4 lt 0.5) and (rst_i5 gt 0.5) and (rst_i6 lt 0.5) and (rst_i7 gt 0.5) and (rst_i8 lt 0.5)
+
+let ok = ok_a and ok_b and ok_c and ok_d and ok_e and ok_f and ok_g and ok_h and ok_i
+print ok_a ok_b ok_c ok_d ok_e ok_f ok_g ok_h ok_i vrise_h vfall_h
 print ok
 .endc
 .end

@@ -22,11 +22,12 @@ xbclk clk clk_src_r bdvdd 0 sg13g2_buf_1
 xben en en_src_r bdvdd 0 sg13g2_buf_1
 vovr ovr_src 0 pwl(0 0 {t_ovr} 0 {t_ovr+1n} {vdd})
 xbovr trim_ovr ovr_src_r bdvdd 0 sg13g2_buf_1
-vtin4 tin4_src 0 {vdd*(floor(code_ovr/16)-2*floor(code_ovr/32))}
-vtin3 tin3_src 0 {vdd*(floor(code_ovr/8)-2*floor(code_ovr/16))}
-vtin2 tin2_src 0 {vdd*(floor(code_ovr/4)-2*floor(code_ovr/8))}
-vtin1 tin1_src 0 {vdd*(floor(code_ovr/2)-2*floor(code_ovr/4))}
-vtin0 tin0_src 0 {vdd*(code_ovr-2*floor(code_ovr/2))}
+* the override code steps up by one at t_code
+vtin4 tin4_src 0 pwl(0 {vdd*(floor((code_ovr)/16)-2*floor((code_ovr)/32))} {t_code} {vdd*(floor((code_ovr)/16)-2*floor((code_ovr)/32))} {t_code+1n} {vdd*(floor((code_ovr+1)/16)-2*floor((code_ovr+1)/32))})
+vtin3 tin3_src 0 pwl(0 {vdd*(floor((code_ovr)/8)-2*floor((code_ovr)/16))} {t_code} {vdd*(floor((code_ovr)/8)-2*floor((code_ovr)/16))} {t_code+1n} {vdd*(floor((code_ovr+1)/8)-2*floor((code_ovr+1)/16))})
+vtin2 tin2_src 0 pwl(0 {vdd*(floor((code_ovr)/4)-2*floor((code_ovr)/8))} {t_code} {vdd*(floor((code_ovr)/4)-2*floor((code_ovr)/8))} {t_code+1n} {vdd*(floor((code_ovr+1)/4)-2*floor((code_ovr+1)/8))})
+vtin1 tin1_src 0 pwl(0 {vdd*(floor((code_ovr)/2)-2*floor((code_ovr)/4))} {t_code} {vdd*(floor((code_ovr)/2)-2*floor((code_ovr)/4))} {t_code+1n} {vdd*(floor((code_ovr+1)/2)-2*floor((code_ovr+1)/4))})
+vtin0 tin0_src 0 pwl(0 {vdd*((code_ovr)-2*floor((code_ovr)/2))} {t_code} {vdd*((code_ovr)-2*floor((code_ovr)/2))} {t_code+1n} {vdd*((code_ovr+1)-2*floor((code_ovr+1)/2))})
 xbtin4 trim_in4 tin4_src_r bdvdd 0 sg13g2_buf_1
 xbtin3 trim_in3 tin3_src_r bdvdd 0 sg13g2_buf_1
 xbtin2 trim_in2 tin2_src_r bdvdd 0 sg13g2_buf_1

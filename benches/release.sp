@@ -5,10 +5,12 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../spice/monitor.spice
 .include ../spice/core.spice
-.include ../spice/ctrl_cosim.spice
+.include ../spice/ctrl.spice
+.include ../spice/logic_cells.spice
+.include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=1 code_ovr=16 t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=1 code_ovr=16 t_code=1 t_imon=1
 vrefsup refsup avdd 0
 
 * power-up in 10 us; brown-out and a 5 mV/us ramp; rail lost, then power-up in 1 us

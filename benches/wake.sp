@@ -5,10 +5,12 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../spice/monitor.spice
 .include ../spice/core.spice
-.include ../spice/ctrl_cosim.spice
+.include ../spice/ctrl.spice
+.include ../spice/logic_cells.spice
+.include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=1 code_ovr=16 t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=1 code_ovr=16 t_code=1 t_imon=1
 vrefsup refsup avdd 0
 
 * release, sleep with the filter drained, slow fall for vfall, release, hold at vfall + 20 mV, sleep again

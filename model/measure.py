@@ -84,6 +84,17 @@ def largest_magnitude(values):
     return max(values, key=abs)
 
 
+def value_at(time, signal, instant):
+    """The signal at one instant, interpolated linearly."""
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
+        raise ValueError("time and signal must be vectors of one length")
+    if not time[0] <= instant <= time[-1]:
+        raise ValueError(f"{instant:g} s lies outside the waveform")
+    return float(np.interp(instant, time, signal))
+
+
 def count_falls(time, signal, threshold, start, stop):
     """Falling crossings of the threshold inside [start, stop]."""
     time = np.asarray(time, float)
@@ -97,3 +108,9 @@ def count_falls(time, signal, threshold, start, stop):
     inside = (time >= start) & (time <= stop)
     high = signal[inside] > threshold
     return int(np.count_nonzero(high[:-1] & ~high[1:]))
+
+
+def count_desyncs(log):
+    """Lines in an ngspice log where a co-simulated digital part ran ahead of a rejected step."""
+    text = Path(log).read_text(errors="replace")
+    return sum("behind vtime" in line for line in text.splitlines())

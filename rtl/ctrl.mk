@@ -1,7 +1,6 @@
 PDK_ROOT    ?= /opt/pdk
 CTRL_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL_LIB    := $(CTRL_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CTRL_MODELS := $(CTRL_CELLS)/verilog/sg13g2_stdcell.v $(CTRL_CELLS)/verilog/sg13g2_udp.v
 
 CTRL_SYNTH := \
 	read_liberty -lib $(CTRL_LIB); \
@@ -21,20 +20,7 @@ CTRL_SYNTH := \
 	write_spice -big_endian -neg vss -pos dvdd build/ctrl/ctrl_gates.raw
 
 .PHONY: ctrl
-ctrl: build/ctrl/ctrl.vvp build/ctrl/ctrl_gates.spice
-
-# the kit models draw one warning for each timing path that Icarus skips,
-# so the compiler's messages are shown only when it fails
-build/ctrl/ctrl.vvp: rtl/ctrl.sv rtl/ctrl.mk build/ctrl/kit_cells.v
-	iverilog -g2012 -s ctrl_cosim -o $@ $< build/ctrl/kit_cells.v 2> build/ctrl/iverilog.log \
-		|| { cat build/ctrl/iverilog.log; exit 1; }
-
-# d_cosim reports a time reversal whenever ngspice backs up by more than one tick
-# of the finest Verilog precision, so the kit models are run at 1 ns like ctrl
-build/ctrl/kit_cells.v: $(CTRL_MODELS)
-	mkdir -p $(@D)
-	sed 's#^`timescale 1ns/10ps#`timescale 1ns/1ns#' $(CTRL_MODELS) > $@
-	! grep -q '^`timescale.*ps' $@
+ctrl: build/ctrl/ctrl_gates.spice build/ctrl/ctrl_logic.spice
 
 # blackbox cells in the kit's SPICE pin order, supply pins tied by default
 build/ctrl/cells.v: $(CTRL_CELLS)/spice/sg13g2_stdcell.spice
@@ -54,3 +40,7 @@ build/ctrl/ctrl_gates.spice: rtl/ctrl.sv rtl/ctrl.mk build/ctrl/cells.v
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -p '$(CTRL_SYNTH)'
 	sed -e 's/\<\(trim_in\|trim_out\)\.\([0-4]\)\>/\1\2/g' \
 		-e '/^\.SUBCKT ctrl /s/$$/ dvdd vss/' build/ctrl/ctrl_gates.raw > $@
+
+# the same netlist on the XSPICE digital views of the cells, which ngspice rolls back
+build/ctrl/ctrl_logic.spice: build/ctrl/ctrl_gates.spice
+	sed -e 's/\<sg13g2_/logic_/g' -e '/^\.SUBCKT ctrl /s/^\.SUBCKT ctrl /.SUBCKT ctrl_logic /' $< > $@

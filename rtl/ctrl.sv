@@ -31,11 +31,11 @@ module ctrl (
         WAKE   = 3'd5
     } state_t;
 
-    logic       gclk_gated, gclk;
+    logic       asleep, clk_run, gclk_gated, gclk;
     logic       reset_n;
     logic [1:0] reset_sync;
-    logic [1:0] ok_sync, bias_sync, done_sync, en_sync;
-    logic       ok_s, bias_s, done_s, en_s;
+    logic [1:0] ok_sync, bias_sync, done_sync, en_sync, ovr_sync;
+    logic       ok_s, bias_s, done_s, en_s, ovr_s;
 
     state_t     state, state_next;
     logic [2:0] count, count_next;
@@ -43,6 +43,7 @@ module ctrl (
     logic [4:0] code, code_next;
     logic       calibrated, calibrated_next;
     logic       cal_next, eq_next;
+    logic       cal_late, cal_mask;
     logic       hyst, hyst_next;
     logic       hold, hold_next;
     logic       hold_active, hold_active_next;
@@ -68,29 +69,50 @@ module ctrl (
             bias_sync <= 2'b00;
             done_sync <= 2'b00;
             en_sync   <= 2'b00;
+            ovr_sync  <= 2'b00;
         end else begin
             ok_sync   <= {ok_sync[0], comp_ok};
             bias_sync <= {bias_sync[0], bias_ok};
             done_sync <= {done_sync[0], done};
             en_sync   <= {en_sync[0], en};
+            ovr_sync  <= {ovr_sync[0], trim_ovr};
         end
 
     assign ok_s   = ok_sync[1];
     assign bias_s = bias_sync[1];
     assign done_s = done_sync[1];
     assign en_s   = en_sync[1];
+    assign ovr_s  = ovr_sync[1];
+
+    // clock stop in sleep
+    // The clock is held high ahead of the gate cell while en and en_a are
+    // both low, because the cell's own clock inverters would toggle at
+    // 10 MHz in power-down. Held high, a restart can only shorten a low
+    // phase, never cut a high one.
+    sg13g2_nor2_1 sleep_detect (
+        .Y(asleep),
+        .A(en),
+        .B(en_a)
+    );
+
+    sg13g2_or2_1 clock_stop (
+        .X(clk_run),
+        .A(clk),
+        .B(asleep)
+    );
 
     // clock gate
     // The raw inputs reach the gate latch unsynchronised, so that a stopped
     // clock can restart. The latch only passes them while clk is low.
-    assign idle = (state == RUN && en_s && intact) ||
+    assign idle = (state == RUN && en_s && intact && trimmed) ||
                   (state == SLEEP && !en_s && !en_a);
     assign gate = !reset_n || !idle ||
-                  (comp_ok ^ ok_s) || (en ^ en_s) || (bias_ok ^ bias_s);
+                  (comp_ok ^ ok_s) || (en ^ en_s) || (bias_ok ^ bias_s) ||
+                  (trim_ovr ^ ovr_s);
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK(gclk_gated),
-        .CLK (clk),
+        .CLK (clk_run),
         .GATE(gate)
     );
 
@@ -101,7 +123,7 @@ module ctrl (
         .A(gclk_gated)
     );
 
-    assign trimmed = calibrated || trim_ovr;
+    assign trimmed = calibrated || ovr_s;
 
     // sequence
     always_comb begin
@@ -157,6 +179,7 @@ module ctrl (
                         code_next  = 5'b10000;
                         cal_next   = 1'b1;
                         eq_next    = 1'b1;
+                        hyst_next  = 1'b0;
                     end
                 end else begin
                     count_next = count + 3'd1;
@@ -195,8 +218,9 @@ module ctrl (
                 if (!en_s) begin
                     state_next = SLEEP;
                     start_next = 1'b0;
-                end else if (!intact) begin
+                end else if (!intact || !trimmed) begin
                     state_next = WAIT;
+                    start_next = 1'b0;
                 end else if (start && done_s && ok_s) begin
                     state_next = RUN;
                     rel_next   = 1'b1;
@@ -205,9 +229,16 @@ module ctrl (
                 end
             end
 
+            // an override dropped before any search completed sends the
+            // monitor back through reset and the search
             RUN: begin
-                if (!en_s) state_next = SLEEP;
-                else if (!intact) state_next = WAIT;
+                if (!en_s) begin
+                    state_next = SLEEP;
+                end else if (!intact || !trimmed) begin
+                    state_next = WAIT;
+                    rel_next   = 1'b0;
+                    start_next = 1'b0;
+                end
             end
 
             default: state_next = SLEEP;
@@ -216,7 +247,7 @@ module ctrl (
         hold_active_next = (state_next == SLEEP) || (state_next == WAKE);
         if (!hold_active) hold_next = ok_s && intact;
         if (state_next == SLEEP) hyst_next = 1'b0;
-        ready_next = (calibrated_next || trim_ovr) &&
+        ready_next = (calibrated_next || ovr_s) &&
                      (state_next == WAIT || state_next == DELAY || state_next == RUN);
     end
 
@@ -235,6 +266,8 @@ module ctrl (
             hold_active <= 1'b1;
             ready       <= 1'b0;
             en_a        <= 1'b0;
+            cal_late    <= 1'b0;
+            cal_mask    <= 1'b0;
         end else begin
             state       <= state_next;
             count       <= count_next;
@@ -248,6 +281,8 @@ module ctrl (
             hold_active <= hold_active_next;
             ready       <= ready_next;
             en_a        <= (state_next != SLEEP);
+            cal_late    <= cal;
+            cal_mask    <= cal_next || cal || cal_late;
         end
 
     // brown-out capture
@@ -288,12 +323,13 @@ module ctrl (
         .C(hold_or_live)
     );
 
-    // comp_ok carries the search's trial decisions while cal is high, so the
-    // capture is masked then too
+    // comp_ok carries the search's trial decisions while cal is high, and
+    // needs up to 150 ns to settle after a last bit of 0, so the capture is
+    // masked then and for two clocks after, from one flop to avoid a glitch
     sg13g2_or2_1 search_mask (
         .X(ok_hold_or_cal),
         .A(ok_or_hold),
-        .B(cal)
+        .B(cal_mask)
     );
 
     sg13g2_and2_1 drop_gate (
@@ -305,34 +341,5 @@ module ctrl (
     assign trim_out = trim_ovr ? trim_in : code;
     assign hyst_en  = hyst;
     assign imon_a   = imon_en && en_a;
-
-endmodule
-
-module ctrl_cosim (
-    input  logic [12:0] din,
-    output logic [13:0] dout
-);
-
-    ctrl core (
-        .clk     (din[12]),
-        .en      (din[11]),
-        .trim_ovr(din[10]),
-        .trim_in (din[9:5]),
-        .imon_en (din[4]),
-        .comp_ok (din[3]),
-        .bias_ok (din[2]),
-        .done    (din[1]),
-        .por_n   (din[0]),
-        .rst_n   (dout[13]),
-        .ready   (dout[12]),
-        .trim_out(dout[11:7]),
-        .cal     (dout[6]),
-        .eq      (dout[5]),
-        .hyst_en (dout[4]),
-        .rel     (dout[3]),
-        .start   (dout[2]),
-        .en_a    (dout[1]),
-        .imon_a  (dout[0])
-    );
 
 endmodule

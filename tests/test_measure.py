@@ -124,3 +124,22 @@ def test_count_falls_ignores_rises():
     signal = np.where(time > 5e-6, 1.2, 0.0)
     assert measure.count_falls(time, signal, 0.6, 0, 10e-6) == 0
     assert measure.count_falls(time, 1.2 - signal, 0.6, 0, 10e-6) == 1
+
+
+def test_desyncs_counted_from_a_log():
+    assert measure.count_desyncs(CASES / "desync.log") == 2
+
+
+def test_desyncs_of_a_missing_log_fail():
+    with pytest.raises(OSError):
+        measure.count_desyncs(CASES / "no_such.log")
+
+
+def test_value_at_interpolates():
+    time, signal = np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 3.0])
+    assert measure.value_at(time, signal, 1.5) == pytest.approx(2.0)
+
+
+def test_value_outside_the_waveform_fails():
+    with pytest.raises(ValueError):
+        measure.value_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/gen/comparator.py: edit the script, not this file} -400 -320 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=tap}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=vref}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=ib}
@@ -63,6 +62,12 @@ C {lab_pin.sym} 20 330 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=pb}
 C {lab_pin.sym} 20 270 0 0 {name=l27 lab=avdd}
 C {lab_pin.sym} 20 300 0 0 {name=l28 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=MNTOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 270 0 0 {name=l403 lab=tail}
+C {lab_pin.sym} 2180 300 0 0 {name=l404 lab=en_b}
+C {lab_pin.sym} 2220 330 0 0 {name=l405 lab=vss}
+C {lab_pin.sym} 2220 300 0 0 {name=l406 lab=vss}
+T {pair tail to vss while disabled} 2230 345 0 0 0.2 0.2 {}
 T {tail, 4 uA} 30 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=MPINR l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 330 0 0 {name=l29 lab=d1}
@@ -113,6 +118,7 @@ C {lab_pin.sym} 1780 300 0 0 {name=l62 lab=en_b}
 C {lab_pin.sym} 1820 330 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l64 lab=vss}
 T {calibration switch} 0 490 0 0 0.4 0.4 {}
+T {nmos only, because a pmos well on avdd would load vref with the rail at 0 V} 430 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPCALB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l65 lab=cal_b}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=cal}
@@ -128,21 +134,11 @@ C {lab_pin.sym} 420 570 0 0 {name=l73 lab=tap}
 C {lab_pin.sym} 380 600 0 0 {name=l74 lab=cal_b}
 C {lab_pin.sym} 420 630 0 0 {name=l75 lab=gp}
 C {lab_pin.sym} 420 600 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MPTAP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 0 {name=l77 lab=tap}
-C {lab_pin.sym} 580 600 0 0 {name=l78 lab=cal}
-C {lab_pin.sym} 620 570 0 0 {name=l79 lab=gp}
-C {lab_pin.sym} 620 600 0 0 {name=l80 lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MNCAL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l81 lab=vref}
 C {lab_pin.sym} 780 600 0 0 {name=l82 lab=cal}
 C {lab_pin.sym} 820 630 0 0 {name=l83 lab=gp}
 C {lab_pin.sym} 820 600 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MPCAL l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 630 0 0 {name=l85 lab=vref}
-C {lab_pin.sym} 980 600 0 0 {name=l86 lab=cal_b}
-C {lab_pin.sym} 1020 570 0 0 {name=l87 lab=gp}
-C {lab_pin.sym} 1020 600 0 0 {name=l88 lab=avdd}
 T {second stage} 0 790 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPLD2 l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l89 lab=out2}
@@ -190,7 +186,7 @@ C {lab_pin.sym} 1420 900 0 0 {name=l120 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 900 0 0 {name=MPOKb l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 0 {name=l121 lab=comp_ok}
 C {lab_pin.sym} 1580 900 0 0 {name=l122 lab=en_b}
-C {lab_pin.sym} 1620 870 0 0 {name=l123 lab=ok_x}
+C {lab_pin.sym} 1620 870 0 0 {name=l123 lab=ok_y}
 C {lab_pin.sym} 1620 900 0 0 {name=l124 lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=MNOKa l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l125 lab=comp_ok}
@@ -202,6 +198,17 @@ C {lab_pin.sym} 2020 870 0 0 {name=l129 lab=comp_ok}
 C {lab_pin.sym} 1980 900 0 0 {name=l130 lab=en_b}
 C {lab_pin.sym} 2020 930 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 2020 900 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 900 0 0 {name=MPOKc l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 930 0 0 {name=l415 lab=ok_y}
+C {lab_pin.sym} 2180 900 0 0 {name=l416 lab=low}
+C {lab_pin.sym} 2220 870 0 0 {name=l417 lab=ok_x}
+C {lab_pin.sym} 2220 900 0 0 {name=l418 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=MNOKc l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 0 {name=l419 lab=comp_ok}
+C {lab_pin.sym} 2380 900 0 0 {name=l420 lab=low}
+C {lab_pin.sym} 2420 930 0 0 {name=l421 lab=vss}
+C {lab_pin.sym} 2420 900 0 0 {name=l422 lab=vss}
+T {rail-low flag forces comp_ok low} 2430 945 0 0 0.2 0.2 {}
 T {step reference} 0 1090 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPSTEP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l133 lab=ra}
@@ -229,6 +236,11 @@ C {lab_pin.sym} 20 1530 0 0 {name=l147 lab=rt}
 C {lab_pin.sym} -20 1500 0 0 {name=l148 lab=pb}
 C {lab_pin.sym} 20 1470 0 0 {name=l149 lab=avdd}
 C {lab_pin.sym} 20 1500 0 0 {name=l150 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1500 0 0 {name=MNRTOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1470 0 0 {name=l407 lab=rt}
+C {lab_pin.sym} 2180 1500 0 0 {name=l408 lab=en_b}
+C {lab_pin.sym} 2220 1530 0 0 {name=l409 lab=vss}
+C {lab_pin.sym} 2220 1500 0 0 {name=l410 lab=vss}
 T {2 uA, replica pair at the main pair density} 30 1545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1500 0 0 {name=MPRA l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1530 0 0 {name=l151 lab=ca}
@@ -394,11 +406,22 @@ C {lab_pin.sym} 4780 1800 0 0 {name=l276 lab=trim4_b}
 C {lab_pin.sym} 4820 1830 0 0 {name=l277 lab=k4}
 C {lab_pin.sym} 4820 1800 0 0 {name=l278 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 1800 0 0 {name=MNUFIX l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 1770 0 0 {name=l279 lab=o1}
+C {lab_pin.sym} 5020 1770 0 0 {name=l279 lab=kf}
 C {lab_pin.sym} 4980 1800 0 0 {name=l280 lab=cb}
 C {lab_pin.sym} 5020 1830 0 0 {name=l281 lab=vss}
 C {lab_pin.sym} 5020 1800 0 0 {name=l282 lab=vss}
-T {fixed unit on o1 centres the code at 16} 5030 1845 0 0 0.2 0.2 {}
+T {half unit, on o1 only while cal is high} 5030 1845 0 0 0.2 0.2 {}
+T {The search keeps the last code that reads ok, which leaves the trip up to one step low. One unit taken off o1 after calibration moves the trip up by half a step, so the residual is centred.} 5030 1875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5200 1800 0 0 {name=MNUFC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 1770 0 0 {name=l503 lab=o1}
+C {lab_pin.sym} 5180 1800 0 0 {name=l504 lab=cal}
+C {lab_pin.sym} 5220 1830 0 0 {name=l505 lab=kf}
+C {lab_pin.sym} 5220 1800 0 0 {name=l506 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1800 0 0 {name=MNUFD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1770 0 0 {name=l507 lab=hd}
+C {lab_pin.sym} 5380 1800 0 0 {name=l508 lab=cal_b}
+C {lab_pin.sym} 5420 1830 0 0 {name=l509 lab=kf}
+C {lab_pin.sym} 5420 1800 0 0 {name=l510 lab=vss}
 T {hysteresis} 0 1990 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MNHYS l=4u w=17u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l283 lab=kh}
@@ -411,6 +434,18 @@ C {lab_pin.sym} 220 2070 0 0 {name=l287 lab=d1}
 C {lab_pin.sym} 180 2100 0 0 {name=l288 lab=hon}
 C {lab_pin.sym} 220 2130 0 0 {name=l289 lab=kh}
 C {lab_pin.sym} 220 2100 0 0 {name=l290 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2100 0 0 {name=MNHSD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2070 0 0 {name=l395 lab=hd}
+C {lab_pin.sym} 2380 2100 0 0 {name=l396 lab=hon_b}
+C {lab_pin.sym} 2420 2130 0 0 {name=l397 lab=kh}
+C {lab_pin.sym} 2420 2100 0 0 {name=l398 lab=vss}
+T {steers the current here while off, so kh holds its level} 2430 2145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 2100 0 0 {name=MNHDUM l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 2070 0 0 {name=l399 lab=hd}
+C {lab_pin.sym} 2580 2100 0 0 {name=l400 lab=hd}
+C {lab_pin.sym} 2620 2130 0 0 {name=l401 lab=vss}
+C {lab_pin.sym} 2620 2100 0 0 {name=l402 lab=vss}
+T {dummy load, a copy of MNLDR, holds hd near d1} 2630 2145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2100 0 0 {name=MPHAa l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2130 0 0 {name=l291 lab=hg}
 C {lab_pin.sym} 380 2100 0 0 {name=l292 lab=comp_ok}
@@ -495,6 +530,11 @@ C {lab_pin.sym} 20 2730 0 0 {name=l351 lab=bt}
 C {lab_pin.sym} -20 2700 0 0 {name=l352 lab=pb}
 C {lab_pin.sym} 20 2670 0 0 {name=l353 lab=avdd}
 C {lab_pin.sym} 20 2700 0 0 {name=l354 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2700 0 0 {name=MNBTOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 2670 0 0 {name=l411 lab=bt}
+C {lab_pin.sym} 2180 2700 0 0 {name=l412 lab=en_b}
+C {lab_pin.sym} 2220 2730 0 0 {name=l413 lab=vss}
+C {lab_pin.sym} 2220 2700 0 0 {name=l414 lab=vss}
 T {tail replica, 0.5 uA} 30 2745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2700 0 0 {name=MPBIN l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2730 0 0 {name=l355 lab=bd}
@@ -549,3 +589,31 @@ C {lab_pin.sym} 2020 2670 0 0 {name=l391 lab=bias_ok}
 C {lab_pin.sym} 1980 2700 0 0 {name=l392 lab=en_b}
 C {lab_pin.sym} 2020 2730 0 0 {name=l393 lab=vss}
 C {lab_pin.sym} 2020 2700 0 0 {name=l394 lab=vss}
+T {rail-low flag} 0 2890 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=MPGOOD l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3030 0 0 {name=l423 lab=good}
+C {lab_pin.sym} -20 3000 0 0 {name=l424 lab=vref}
+C {lab_pin.sym} 20 2970 0 0 {name=l425 lab=avdd}
+C {lab_pin.sym} 20 3000 0 0 {name=l426 lab=avdd}
+T {on above vref + 0.6 to 0.9 V, needs no bias} 30 3045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3000 0 0 {name=MNGOOD l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2970 0 0 {name=l427 lab=good}
+C {lab_pin.sym} 180 3000 0 0 {name=l428 lab=avdd}
+C {lab_pin.sym} 220 3030 0 0 {name=l429 lab=gs}
+C {lab_pin.sym} 220 3000 0 0 {name=l430 lab=vss}
+T {weak sink, gate on the rail} 230 3045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3000 0 0 {name=MNGEN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2970 0 0 {name=l431 lab=gs}
+C {lab_pin.sym} 380 3000 0 0 {name=l432 lab=en}
+C {lab_pin.sym} 420 3030 0 0 {name=l433 lab=vss}
+C {lab_pin.sym} 420 3000 0 0 {name=l434 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3000 0 0 {name=MPLOW l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3030 0 0 {name=l435 lab=low}
+C {lab_pin.sym} 580 3000 0 0 {name=l436 lab=good}
+C {lab_pin.sym} 620 2970 0 0 {name=l437 lab=avdd}
+C {lab_pin.sym} 620 3000 0 0 {name=l438 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3000 0 0 {name=MNLOW l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 0 {name=l439 lab=low}
+C {lab_pin.sym} 780 3000 0 0 {name=l440 lab=good}
+C {lab_pin.sym} 820 3030 0 0 {name=l441 lab=vss}
+C {lab_pin.sym} 820 3000 0 0 {name=l442 lab=vss}

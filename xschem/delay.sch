@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/gen/delay.py: edit the script, not this file} -1000 -460 0 0 0.3 0.3 {}
 C {ipin.sym} -1000 -380 0 0 {name=p1 lab=start}
 C {iopin.sym} -1000 -340 0 0 {name=p2 lab=ib}
 C {ipin.sym} -1000 -300 0 0 {name=p3 lab=vref}

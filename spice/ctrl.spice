@@ -1,4 +1,4 @@
-* ctrl logic run by Icarus Verilog inside ngspice
+* ctrl: synthesised netlist on XSPICE digital cells, bridged to the core supply
 
 .subckt ctrl clk en trim_ovr trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 imon_en comp_ok bias_ok done por_n
 + rst_n ready trim_out4 trim_out3 trim_out2 trim_out1 trim_out0 cal eq hyst_en rel start en_a imon_a
@@ -6,20 +6,16 @@
 
 * inputs
 * A single threshold at half of dvdd keeps the bridge out of its unknown
-* band, which would clock the Verilog flops twice on a slow edge.
+* band, which would clock the flops twice on a slow edge.
 Ain [clk en trim_ovr trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 imon_en comp_ok bias_ok done por_n]
 + [d_clk d_en d_trim_ovr d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_imon_en d_comp_ok
 + d_bias_ok d_done d_por_n] ctrl_in
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * logic
-Alogic [d_clk d_en d_trim_ovr d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_imon_en d_comp_ok
-+ d_bias_ok d_done d_por_n]
-+ [d_rst_n d_ready d_trim_out4 d_trim_out3 d_trim_out2 d_trim_out1 d_trim_out0 d_cal d_eq d_hyst_en
-+ d_rel d_start d_en_a d_imon_a] ctrl_logic
-* the output delay exceeds the 1 ns Verilog tick, so an output that Icarus reports up to
-* one tick late never needs a time step cut back into the past
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl.vvp"] delay=3n
+Xlogic d_clk d_en d_trim_ovr d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_imon_en d_comp_ok
++ d_bias_ok d_done d_por_n d_rst_n d_ready d_trim_out4 d_trim_out3 d_trim_out2 d_trim_out1 d_trim_out0
++ d_cal d_eq d_hyst_en d_rel d_start d_en_a d_imon_a dvdd vss ctrl_logic
 
 * outputs
 Aout [d_rst_n d_ready d_trim_out4 d_trim_out3 d_trim_out2 d_trim_out1 d_trim_out0 d_cal d_eq d_hyst_en
