@@ -19,12 +19,13 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 include rtl/ctrl.mk
+include layout/rules.mk
 
 venv: build/venv/.done
 
 build/venv/.done:
 	python3 -m venv build/venv
-	build/venv/bin/pip install --quiet numpy scipy pytest matplotlib
+	build/venv/bin/pip install --quiet numpy scipy pytest matplotlib klayout
 	touch $@
 
 # one bench at one corner
