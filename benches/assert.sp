@@ -13,10 +13,10 @@
 .param i_emi=0 t_emi=0 t_ovr=1 code_ovr=16 t_code=1 t_imon=1
 vrefsup refsup avdd 0
 
-vdvdd dvdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd})
 * drops held 10 us, each from a released monitor: 1.0 V in 20 ns, 1.0 V in 200 ns, 1.3 V in 20 ns, 1.3 V in 200 ns
-vavdd avdd 0 pwl(0 0 10u 3.10 25u 3.10 25.01u 2.90 28u 2.90 29u 3.3
+vavdd avdd_src 0 pwl(0 0 10u 3.10 25u 3.10 25.01u 2.90 28u 2.90 29u 3.3
 + 40u 3.3 40.02u 1.0 50.02u 1.0 51.02u 3.3
 + 62u 3.3 62.2u 1.0 72.2u 1.0 73.2u 3.3
 + 84u 3.3 84.02u 1.3 94.02u 1.3 95.02u 3.3

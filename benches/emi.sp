@@ -14,7 +14,7 @@
 vrefsup refsup avdd 0
 
 * quiet: imon at vrail, then vfall; injected: imon at vrail, then vfall; then held at vfall + 50 mV for 50 periods
-vdvdd dvdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd})
 vrailpwl railpwl 0 pwl(0 0 10u {vrail} 33u {vrail} 34u 3.03 64u 2.97 65u 2.97 66u {vrail} 87u {vrail} 88u 3.03 118u 2.97
 + 120u {vrail} 182u {vrail})
@@ -24,7 +24,7 @@ bsample sample 0 v=(time > 34u && time < 64u && v(xdut.comp_d) > 0.5) ? 1 : 0
 ssample railpwl held sample 0 sampleswitch
 .model sampleswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 csample held 0 10p
-bavdd avdd 0 v=v(railpwl) + (v(held) + 0.05 - v(railpwl))*min(max((time - 130u)/1u, 0), 1)
+bavdd avdd_src 0 v=v(railpwl) + (v(held) + 0.05 - v(railpwl))*min(max((time - 130u)/1u, 0), 1)
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@
 vrefsup refsup avdd 0
 
 * core supply after the rail; enable with the core supply
-vdvdd dvdd 0 pwl(0 0 14u 0 16u {vdd})
+vdvdd dvdd_src 0 pwl(0 0 14u 0 16u {vdd})
 ven en_src 0 pwl(0 0 16.5u 0 16.501u {vdd} 120u {vdd} 120.001u 0 125u 0 125.001u {vdd})
 
 * a: dip to 2.0 V during the search
@@ -25,7 +25,7 @@ ven en_src 0 pwl(0 0 16.5u 0 16.501u {vdd} 120u {vdd} 120.001u 0 125u 0 125.001u
 * f: sleep and wake at 3.3 V
 * h: vrise after the wake, then vfall, both at 2 mV/us
 * i: drops to 1.0 and 1.3 V in 20 and 200 ns, held 10 us
-vavdd avdd 0 pwl(0 0 10u 3.3
+vavdd avdd_src 0 pwl(0 0 10u 3.3
 + 19.5u 3.3 19.6u 2.0 20.6u 2.0 20.7u 3.3
 + 36u 3.3 36.1u 2.5 37u 2.5 37.1u 3.3
 + 48u 3.3 48.1u 2.5 48.6u 2.5 48.7u 3.3 50.5u 3.3 50.55u 2.8 50.85u 2.8 50.9u 3.3

@@ -1,5 +1,11 @@
 * bench surroundings of the monitor: reference, clock, logic inputs, loads
-* every deck sets the params below and drives avdd, dvdd and en_src itself
+* every deck sets the params below and drives avdd_src, dvdd_src and en_src itself
+
+* supplies reach the monitor through 1 Ohm, with 100 pF of decoupling
+ravdd avdd_src avdd 1
+cavdd avdd 0 100p
+rdvdd dvdd_src dvdd 1
+cdvdd dvdd 0 100p
 
 * reference current: a pmos mirror on its own supply at the rail, injection beside it
 * refsup is tied by each deck: to avdd, or to a supply of its own where currents are counted
@@ -16,9 +22,9 @@ rvref vref_src vref 10k
 
 * clock and logic inputs through kit buffers on the bench's core supply
 vbench bdvdd 0 {vdd}
-* 10 MHz with 1 ns edges, written as a smooth wave so that it sets no breakpoints
-bclk clk_src 0 v={vdd}*0.5*(1+tanh(35*sin(2*pi*10e6*(time-20e-9))))
-xbclk clk clk_src_r bdvdd 0 sg13g2_buf_1
+* 10 MHz as a plain sine: only ctrl's input bridge sees the clock, at its threshold of vdd/2,
+* and a sine sets no steep edges for the analog solver to follow
+bclk clk 0 v={vdd}*0.5*(1+sin(2*pi*10e6*(time-20e-9)))
 xben en en_src_r bdvdd 0 sg13g2_buf_1
 vovr ovr_src 0 pwl(0 0 {t_ovr} 0 {t_ovr+1n} {vdd})
 xbovr trim_ovr ovr_src_r bdvdd 0 sg13g2_buf_1
@@ -37,8 +43,6 @@ vimen imon_en_src 0 pwl(0 0 {t_imon} 0 {t_imon+1n} {vdd})
 xbimen imon_en imon_en_src_r bdvdd 0 sg13g2_buf_1
 
 * 1 kOhm and 50 fF between each source and its buffer
-rclk clk_src clk_src_r 1k
-cclk clk_src_r 0 50f
 ren en_src en_src_r 1k
 cen en_src_r 0 50f
 rovr ovr_src ovr_src_r 1k

@@ -14,9 +14,9 @@
 vrefsup refsup avdd 0
 
 * power-up in 10 us; brown-out and a 5 mV/us ramp; rail lost, then power-up in 1 us
-vdvdd dvdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd})
-vavdd avdd 0 pwl(0 0 10u {vrail} 30u {vrail} 31u 2.90 32u 2.90 82u 3.15 90u 3.15 91u 0 96u 0 97u {vrail} 112u {vrail})
+vavdd avdd_src 0 pwl(0 0 10u {vrail} 30u {vrail} 31u 2.90 32u 2.90 82u 3.15 90u 3.15 91u 0 96u 0 97u {vrail} 112u {vrail})
 
 .control
 set num_threads=1

@@ -22,9 +22,9 @@ vedge_en edge_en 0 pwl(0n 0 1999.7n 0 1999.8n 1 1999.9n 0 2000n 1 2000.1n 0 2000
 vrefsup refsup 0 {vrail}
 
 * the trim override skips the search; enabled, then disabled with the code kept
-vdvdd dvdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd} 21u {vdd} 21.001u 0)
-vavdd avdd 0 pwl(0 0 10u {vrail})
+vavdd avdd_src 0 pwl(0 0 10u {vrail})
 
 .control
 set num_threads=1

@@ -14,9 +14,9 @@
 vrefsup refsup avdd 0
 
 * supplies: slow ramps only within 60 mV of a trip
-vdvdd dvdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd})
-vavdd avdd 0 pwl(0 0 5u 2.90 10u 3.015 13u 3.015 43u 3.075 49u 3.075 50u 3.03 80u 2.97 81u 2.95
+vavdd avdd_src 0 pwl(0 0 5u 2.90 10u 3.015 13u 3.015 43u 3.075 49u 3.075 50u 3.03 80u 2.97 81u 2.95
 + 83u 3.10 89u 3.10 90u 3.04 130u 2.96
 + 133u 3.10 140u 3.10 141u 3.04 181u 2.96)
 

@@ -14,7 +14,7 @@
 vrefsup refsup avdd 0
 
 * release, sleep with the filter drained, slow fall for vfall, release, hold at vfall + 20 mV, sleep again
-vdvdd dvdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd} 25u {vdd} 25.001u 0 30u 0 30.001u {vdd} 80u {vdd} 80.001u 0 85u 0 85.001u {vdd})
 vrailpwl railpwl 0 pwl(0 0 10u {vrail} 36u {vrail} 37u 3.03 67u 2.97 68u 2.97 69u 3.12 100u 3.12)
 
@@ -23,7 +23,7 @@ bsample sample 0 v=(time > 37u && time < 67u && v(xdut.comp_d) > 0.5) ? 1 : 0
 ssample railpwl held sample 0 sampleswitch
 .model sampleswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 csample held 0 10p
-bavdd avdd 0 v=v(railpwl) + (v(held) + 0.02 - v(railpwl))*min(max((time - 76u)/1u, 0), 1)
+bavdd avdd_src 0 v=v(railpwl) + (v(held) + 0.02 - v(railpwl))*min(max((time - 76u)/1u, 0), 1)
 
 * bench switch that drains the filter node while asleep
 vdrain drain 0 pwl(0 0 25.5u 0 25.501u 1 29u 1 29.001u 0)

@@ -46,12 +46,12 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=en_b}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
 T {holds ib low while disabled so an external sink has a path} 630 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPEN l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPEN l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l17 lab=en_b}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 820 -30 0 0 {name=l19 lab=avdd}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MNEN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MNEN l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=en_b}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
@@ -119,12 +119,12 @@ C {lab_pin.sym} 1820 330 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l64 lab=vss}
 T {calibration switch} 0 490 0 0 0.4 0.4 {}
 T {nmos only, because a pmos well on avdd would load vref with the rail at 0 V} 430 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPCALB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPCALB l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l65 lab=cal_b}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=cal}
 C {lab_pin.sym} 20 570 0 0 {name=l67 lab=avdd}
 C {lab_pin.sym} 20 600 0 0 {name=l68 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MNCALB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MNCALB l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l69 lab=cal_b}
 C {lab_pin.sym} 180 600 0 0 {name=l70 lab=cal}
 C {lab_pin.sym} 220 630 0 0 {name=l71 lab=vss}
@@ -140,6 +140,7 @@ C {lab_pin.sym} 780 600 0 0 {name=l82 lab=cal}
 C {lab_pin.sym} 820 630 0 0 {name=l83 lab=gp}
 C {lab_pin.sym} 820 600 0 0 {name=l84 lab=vss}
 T {second stage} 0 790 0 0 0.4 0.4 {}
+T {The logic gates on the rail are 1 um long, so their edges take a few ns. The comparator's timing can spare that, and the solver then follows each switching over several steps.} 30 1015 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPLD2 l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l89 lab=out2}
 C {lab_pin.sym} -20 900 0 0 {name=l90 lab=pb}
@@ -168,42 +169,42 @@ C {lab_pin.sym} 820 870 0 0 {name=l105 lab=out2}
 C {lab_pin.sym} 780 900 0 0 {name=l106 lab=en_b}
 C {lab_pin.sym} 820 930 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 820 900 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 900 0 0 {name=MPOUT l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 900 0 0 {name=MPOUT l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 930 0 0 {name=l109 lab=out2_b}
 C {lab_pin.sym} 980 900 0 0 {name=l110 lab=out2}
 C {lab_pin.sym} 1020 870 0 0 {name=l111 lab=avdd}
 C {lab_pin.sym} 1020 900 0 0 {name=l112 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNOUT l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNOUT l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l113 lab=out2_b}
 C {lab_pin.sym} 1180 900 0 0 {name=l114 lab=out2}
 C {lab_pin.sym} 1220 930 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 900 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 900 0 0 {name=MPOKa l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 900 0 0 {name=MPOKa l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 930 0 0 {name=l117 lab=ok_x}
 C {lab_pin.sym} 1380 900 0 0 {name=l118 lab=out2_b}
 C {lab_pin.sym} 1420 870 0 0 {name=l119 lab=avdd}
 C {lab_pin.sym} 1420 900 0 0 {name=l120 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 900 0 0 {name=MPOKb l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 900 0 0 {name=MPOKb l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 0 {name=l121 lab=comp_ok}
 C {lab_pin.sym} 1580 900 0 0 {name=l122 lab=en_b}
 C {lab_pin.sym} 1620 870 0 0 {name=l123 lab=ok_y}
 C {lab_pin.sym} 1620 900 0 0 {name=l124 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=MNOKa l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=MNOKa l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l125 lab=comp_ok}
 C {lab_pin.sym} 1780 900 0 0 {name=l126 lab=out2_b}
 C {lab_pin.sym} 1820 930 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1820 900 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MNOKb l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MNOKb l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 0 {name=l129 lab=comp_ok}
 C {lab_pin.sym} 1980 900 0 0 {name=l130 lab=en_b}
 C {lab_pin.sym} 2020 930 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 2020 900 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 900 0 0 {name=MPOKc l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 900 0 0 {name=MPOKc l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 930 0 0 {name=l415 lab=ok_y}
 C {lab_pin.sym} 2180 900 0 0 {name=l416 lab=low}
 C {lab_pin.sym} 2220 870 0 0 {name=l417 lab=ok_x}
 C {lab_pin.sym} 2220 900 0 0 {name=l418 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=MNOKc l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=MNOKc l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l419 lab=comp_ok}
 C {lab_pin.sym} 2380 900 0 0 {name=l420 lab=low}
 C {lab_pin.sym} 2420 930 0 0 {name=l421 lab=vss}
@@ -279,52 +280,52 @@ C {lab_pin.sym} 1380 1500 0 0 {name=l176 lab=en_b}
 C {lab_pin.sym} 1420 1530 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 1420 1500 0 0 {name=l178 lab=vss}
 T {trim dac} 0 1690 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPT0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPT0 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l179 lab=trim0_b}
 C {lab_pin.sym} -20 1800 0 0 {name=l180 lab=trim0}
 C {lab_pin.sym} 20 1770 0 0 {name=l181 lab=avdd}
 C {lab_pin.sym} 20 1800 0 0 {name=l182 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=MNT0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=MNT0 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l183 lab=trim0_b}
 C {lab_pin.sym} 180 1800 0 0 {name=l184 lab=trim0}
 C {lab_pin.sym} 220 1830 0 0 {name=l185 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1800 0 0 {name=MPT1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1800 0 0 {name=MPT1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1830 0 0 {name=l187 lab=trim1_b}
 C {lab_pin.sym} 380 1800 0 0 {name=l188 lab=trim1}
 C {lab_pin.sym} 420 1770 0 0 {name=l189 lab=avdd}
 C {lab_pin.sym} 420 1800 0 0 {name=l190 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MNT1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MNT1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l191 lab=trim1_b}
 C {lab_pin.sym} 580 1800 0 0 {name=l192 lab=trim1}
 C {lab_pin.sym} 620 1830 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 620 1800 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MPT2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MPT2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1830 0 0 {name=l195 lab=trim2_b}
 C {lab_pin.sym} 780 1800 0 0 {name=l196 lab=trim2}
 C {lab_pin.sym} 820 1770 0 0 {name=l197 lab=avdd}
 C {lab_pin.sym} 820 1800 0 0 {name=l198 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1800 0 0 {name=MNT2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1800 0 0 {name=MNT2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1770 0 0 {name=l199 lab=trim2_b}
 C {lab_pin.sym} 980 1800 0 0 {name=l200 lab=trim2}
 C {lab_pin.sym} 1020 1830 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 1020 1800 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MPT3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MPT3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1830 0 0 {name=l203 lab=trim3_b}
 C {lab_pin.sym} 1180 1800 0 0 {name=l204 lab=trim3}
 C {lab_pin.sym} 1220 1770 0 0 {name=l205 lab=avdd}
 C {lab_pin.sym} 1220 1800 0 0 {name=l206 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1800 0 0 {name=MNT3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1800 0 0 {name=MNT3 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 0 {name=l207 lab=trim3_b}
 C {lab_pin.sym} 1380 1800 0 0 {name=l208 lab=trim3}
 C {lab_pin.sym} 1420 1830 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 1420 1800 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1800 0 0 {name=MPT4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1800 0 0 {name=MPT4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1830 0 0 {name=l211 lab=trim4_b}
 C {lab_pin.sym} 1580 1800 0 0 {name=l212 lab=trim4}
 C {lab_pin.sym} 1620 1770 0 0 {name=l213 lab=avdd}
 C {lab_pin.sym} 1620 1800 0 0 {name=l214 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MNT4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MNT4 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1770 0 0 {name=l215 lab=trim4_b}
 C {lab_pin.sym} 1780 1800 0 0 {name=l216 lab=trim4}
 C {lab_pin.sym} 1820 1830 0 0 {name=l217 lab=vss}
@@ -446,52 +447,52 @@ C {lab_pin.sym} 2580 2100 0 0 {name=l400 lab=hd}
 C {lab_pin.sym} 2620 2130 0 0 {name=l401 lab=vss}
 C {lab_pin.sym} 2620 2100 0 0 {name=l402 lab=vss}
 T {dummy load, a copy of MNLDR, holds hd near d1} 2630 2145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2100 0 0 {name=MPHAa l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2100 0 0 {name=MPHAa l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2130 0 0 {name=l291 lab=hg}
 C {lab_pin.sym} 380 2100 0 0 {name=l292 lab=comp_ok}
 C {lab_pin.sym} 420 2070 0 0 {name=l293 lab=avdd}
 C {lab_pin.sym} 420 2100 0 0 {name=l294 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2100 0 0 {name=MPHAb l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2100 0 0 {name=MPHAb l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2130 0 0 {name=l295 lab=hg}
 C {lab_pin.sym} 580 2100 0 0 {name=l296 lab=rel}
 C {lab_pin.sym} 620 2070 0 0 {name=l297 lab=avdd}
 C {lab_pin.sym} 620 2100 0 0 {name=l298 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2100 0 0 {name=MNHAa l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2100 0 0 {name=MNHAa l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2070 0 0 {name=l299 lab=hg}
 C {lab_pin.sym} 780 2100 0 0 {name=l300 lab=comp_ok}
 C {lab_pin.sym} 820 2130 0 0 {name=l301 lab=ha_x}
 C {lab_pin.sym} 820 2100 0 0 {name=l302 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2100 0 0 {name=MNHAb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2100 0 0 {name=MNHAb l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2070 0 0 {name=l303 lab=ha_x}
 C {lab_pin.sym} 980 2100 0 0 {name=l304 lab=rel}
 C {lab_pin.sym} 1020 2130 0 0 {name=l305 lab=vss}
 C {lab_pin.sym} 1020 2100 0 0 {name=l306 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2100 0 0 {name=MPHBa l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2100 0 0 {name=MPHBa l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2130 0 0 {name=l307 lab=hon_b}
 C {lab_pin.sym} 1180 2100 0 0 {name=l308 lab=hyst_en}
 C {lab_pin.sym} 1220 2070 0 0 {name=l309 lab=avdd}
 C {lab_pin.sym} 1220 2100 0 0 {name=l310 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2100 0 0 {name=MPHBb l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2100 0 0 {name=MPHBb l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2130 0 0 {name=l311 lab=hon_b}
 C {lab_pin.sym} 1380 2100 0 0 {name=l312 lab=hg}
 C {lab_pin.sym} 1420 2070 0 0 {name=l313 lab=avdd}
 C {lab_pin.sym} 1420 2100 0 0 {name=l314 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2100 0 0 {name=MNHBa l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2100 0 0 {name=MNHBa l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2070 0 0 {name=l315 lab=hon_b}
 C {lab_pin.sym} 1580 2100 0 0 {name=l316 lab=hyst_en}
 C {lab_pin.sym} 1620 2130 0 0 {name=l317 lab=hb_x}
 C {lab_pin.sym} 1620 2100 0 0 {name=l318 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2100 0 0 {name=MNHBb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2100 0 0 {name=MNHBb l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2070 0 0 {name=l319 lab=hb_x}
 C {lab_pin.sym} 1780 2100 0 0 {name=l320 lab=hg}
 C {lab_pin.sym} 1820 2130 0 0 {name=l321 lab=vss}
 C {lab_pin.sym} 1820 2100 0 0 {name=l322 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2100 0 0 {name=MPHON l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2100 0 0 {name=MPHON l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2130 0 0 {name=l323 lab=hon}
 C {lab_pin.sym} 1980 2100 0 0 {name=l324 lab=hon_b}
 C {lab_pin.sym} 2020 2070 0 0 {name=l325 lab=avdd}
 C {lab_pin.sym} 2020 2100 0 0 {name=l326 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2100 0 0 {name=MNHON l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2100 0 0 {name=MNHON l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 2070 0 0 {name=l327 lab=hon}
 C {lab_pin.sym} 2180 2100 0 0 {name=l328 lab=hon_b}
 C {lab_pin.sym} 2220 2130 0 0 {name=l329 lab=vss}
@@ -514,12 +515,12 @@ C {lab_pin.sym} 380 2400 0 0 {name=l340 lab=imon_en}
 C {lab_pin.sym} 420 2370 0 0 {name=l341 lab=avdd}
 C {lab_pin.sym} 420 2400 0 0 {name=l342 lab=avdd}
 T {holds km at avdd while off so the node never floats} 430 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2400 0 0 {name=MPMONB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2400 0 0 {name=MPMONB l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2430 0 0 {name=l343 lab=imon_en_b}
 C {lab_pin.sym} 580 2400 0 0 {name=l344 lab=imon_en}
 C {lab_pin.sym} 620 2370 0 0 {name=l345 lab=avdd}
 C {lab_pin.sym} 620 2400 0 0 {name=l346 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MNMONB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MNMONB l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l347 lab=imon_en_b}
 C {lab_pin.sym} 780 2400 0 0 {name=l348 lab=imon_en}
 C {lab_pin.sym} 820 2430 0 0 {name=l349 lab=vss}
@@ -569,22 +570,22 @@ C {lab_pin.sym} 1220 2670 0 0 {name=l375 lab=bd}
 C {lab_pin.sym} 1180 2700 0 0 {name=l376 lab=en_b}
 C {lab_pin.sym} 1220 2730 0 0 {name=l377 lab=vss}
 C {lab_pin.sym} 1220 2700 0 0 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2700 0 0 {name=MPBOKa l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2700 0 0 {name=MPBOKa l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2730 0 0 {name=l379 lab=bok_x}
 C {lab_pin.sym} 1380 2700 0 0 {name=l380 lab=y}
 C {lab_pin.sym} 1420 2670 0 0 {name=l381 lab=avdd}
 C {lab_pin.sym} 1420 2700 0 0 {name=l382 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2700 0 0 {name=MPBOKb l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2700 0 0 {name=MPBOKb l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 2730 0 0 {name=l383 lab=bias_ok}
 C {lab_pin.sym} 1580 2700 0 0 {name=l384 lab=en_b}
 C {lab_pin.sym} 1620 2670 0 0 {name=l385 lab=bok_x}
 C {lab_pin.sym} 1620 2700 0 0 {name=l386 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2700 0 0 {name=MNBOKa l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2700 0 0 {name=MNBOKa l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2670 0 0 {name=l387 lab=bias_ok}
 C {lab_pin.sym} 1780 2700 0 0 {name=l388 lab=y}
 C {lab_pin.sym} 1820 2730 0 0 {name=l389 lab=vss}
 C {lab_pin.sym} 1820 2700 0 0 {name=l390 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2700 0 0 {name=MNBOKb l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2700 0 0 {name=MNBOKb l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2670 0 0 {name=l391 lab=bias_ok}
 C {lab_pin.sym} 1980 2700 0 0 {name=l392 lab=en_b}
 C {lab_pin.sym} 2020 2730 0 0 {name=l393 lab=vss}
@@ -607,12 +608,12 @@ C {lab_pin.sym} 420 2970 0 0 {name=l431 lab=gs}
 C {lab_pin.sym} 380 3000 0 0 {name=l432 lab=en}
 C {lab_pin.sym} 420 3030 0 0 {name=l433 lab=vss}
 C {lab_pin.sym} 420 3000 0 0 {name=l434 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 3000 0 0 {name=MPLOW l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3000 0 0 {name=MPLOW l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3030 0 0 {name=l435 lab=low}
 C {lab_pin.sym} 580 3000 0 0 {name=l436 lab=good}
 C {lab_pin.sym} 620 2970 0 0 {name=l437 lab=avdd}
 C {lab_pin.sym} 620 3000 0 0 {name=l438 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 3000 0 0 {name=MNLOW l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3000 0 0 {name=MNLOW l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2970 0 0 {name=l439 lab=low}
 C {lab_pin.sym} 780 3000 0 0 {name=l440 lab=good}
 C {lab_pin.sym} 820 3030 0 0 {name=l441 lab=vss}
