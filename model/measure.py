@@ -71,6 +71,14 @@ def amplitude(time, signal, frequency, start, stop):
     return float(2 * abs(spectrum[periods]) / len(samples))
 
 
+def ripple_fraction(time, signal, frequency, start, stop):
+    """Amplitude at the interference frequency over the mean, both over the same whole periods."""
+    level = dc_level(time, signal, frequency, start, stop)
+    if level == 0:
+        raise ValueError("the mean is zero, so the ripple has no scale")
+    return amplitude(time, signal, frequency, start, stop) / abs(level)
+
+
 def dc_shift(time, signal, frequency, quiet, injected):
     """DC level in the injected window minus that in the quiet window; each window is (start, stop)."""
     return dc_level(time, signal, frequency, *injected) - dc_level(time, signal, frequency, *quiet)
