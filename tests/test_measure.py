@@ -38,6 +38,17 @@ def test_amplitude_ignores_other_frequencies():
     assert measure.amplitude(time, signal, FREQUENCY, 0, 20e-6) == pytest.approx(1e-6, rel=1e-3)
 
 
+def test_ripple_fraction_of_a_known_sine():
+    time, signal = waveform(1e-6, 10e-9)
+    assert measure.ripple_fraction(time, signal, FREQUENCY, 1e-6, 19e-6) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_ripple_fraction_of_an_output_that_is_off_fails():
+    time, signal = waveform(0, 0)
+    with pytest.raises(ValueError):
+        measure.ripple_fraction(time, signal, FREQUENCY, 1e-6, 19e-6)
+
+
 def test_dc_shift_has_the_sign_of_the_change():
     time, signal = waveform(10e-6, 0, step=(10e-6, 40e-9))
     up = measure.dc_shift(time, signal, FREQUENCY, (1e-6, 9e-6), (11e-6, 19e-6))

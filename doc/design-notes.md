@@ -21,6 +21,51 @@ fingers lengthened to 8 um, which lowers the input device's gm. The crossover mo
 0.4 MHz and the ripple at the outputs fell to 32% of the input's, with a DC shift below
 0.01 nA on the 1 uA output.
 
+## Mirror outputs followed the gate at 1 MHz
+
+The output devices shared the loop's gate node, which the follower drives from the
+filtered input node. At 1 MHz the loop is past its crossover, so the interference
+charges the 20 pF on the input node and the gate follows it through the follower. With
+5 uA at 1 MHz on the 10 uA input, the outputs carried 15.9% of their DC current as
+ripple.
+
+The outputs now take their gate through an 8 MOhm rhigh resistor, with 2 pF at the
+output gates, a pole near 10 kHz. The input node and the loop are unchanged, so the
+input stays at low impedance. A minimum NMOS switch bypasses the resistor after every
+enable and precharges the output gates. Its gate is a 1.7 pF capacitor to avdd, held at
+avdd while off and discharged by one mirror unit once the loop conducts, so the switch
+opens 4.4 to 7.7 us after a power-up over the corners and 2.7 to 3.6 V. The filter
+capacitor is small because it loads the loop while the bypass is closed. With 8 pF the
+loop kept 67 degrees of phase margin in that state against 86 with 2 pF, and it rang at
+start-up for about 1.5 us longer.
+
+The outputs now see the mean of the gate voltage while the input device still carries
+the ripple, so the curvature of its characteristic leaves a DC shift of -0.37%. It was
+-0.01 nA before.
+
+The same change removed three nodes that floated while disabled. The input node is
+held at vss, and the follower's drain, the kick source and the sense pull-up go to avdd
+directly, with the enable on their gates instead of series switches.
+
+| Figure (bench) | Corner | First cut | Filtered gate |
+|---|---|---|---|
+| ripple_pct (mirror_emi) | typical | 15.95 | 0.126 |
+| ripple_pct (mirror_emi) | slow_cold | 16.07 | 0.080 |
+| ripple_pct (mirror_emi) | fast_hot | 14.82 | 0.215 |
+| dc_shift_na (mirror_emi) | typical | 0.011 | 3.73 |
+| dc_shift_na (mirror_emi) | slow_cold | 0.009 | 3.62 |
+| dc_shift_na (mirror_emi) | fast_hot | 0.026 | 3.24 |
+| pm_deg, 2.7 and 3.6 V (mirror_loop) | typical | 99.8, 99.6 | 99.2, 99.1 |
+| pm_deg, 2.7 and 3.6 V (mirror_loop) | slow_cold | 99.5, 99.3 | 99.0, 98.8 |
+| pm_deg, 2.7 and 3.6 V (mirror_loop) | fast_hot | 99.8, 99.7 | 99.2, 99.0 |
+| t_bias_us (startup) | typical | 2.60 | 2.68 |
+| t_bias_us (startup) | slow_cold | 2.74 | 2.69 |
+| t_bias_us (startup) | fast_hot | 2.24 | 2.80 |
+| t_wake_us (wake) | typical | 1.43 to 1.73 | 1.43 to 1.53 |
+
+With the injection off, the mirror_emi bench gives a ripple of 1.7e-7% and a DC shift
+of 0.05 nA at typical.
+
 ## avdd_alive hung at mid-level
 
 The first avdd detector put two diode-connected NMOS in the source of its pull-down, to
