@@ -100,7 +100,7 @@ C {lab_pin.sym} 400 370 0 0 {name=l47 lab=avdd}
 C {lab_pin.sym} 400 430 0 0 {name=l48 lab=t}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=M22 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {one unit, 0.5 uA once the loop is up} 840 380 0 0 0.2 0.2 {}
-T {bypass opens about 6 us after the bias at 3.3 V, 4 us at 2.7 V} 840 350 0 0 0.2 0.2 {}
+T {bypass opens 6.3 us into a 3.3 V power-up, 4.7 us at 2.7 V} 840 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 370 0 0 {name=l49 lab=t}
 C {lab_pin.sym} 780 400 0 0 {name=l50 lab=g}
 C {lab_pin.sym} 820 430 0 0 {name=l51 lab=vss}
