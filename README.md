@@ -5,9 +5,9 @@ rail (`avdd`) of automotive body-controller chips on IHP SG13G2. It holds the 1.
 in reset (`rst_n` low) while the rail is below its 3.00 V falling threshold. The
 comparator's offset is trimmed once, at the first rising crossing of the rail, by a
 successive-approximation search, and reset is released after a current-starved delay.
-Its 10 uA bias passes through a Redouté feedback current mirror, whose filter capacitor
-sits at the mirror's input node inside the loop, so 1 MHz interference on the bias input
-is filtered before it reaches any gate and its DC level is kept.
+Its 10 uA bias passes through a Redouté feedback current mirror. The loop holds the
+mirror's input node at low impedance, and an RC filter at the output gates keeps 1 MHz
+interference on the bias input out of the bias currents.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ is filtered before it reaches any gate and its DC level is kept.
      ┌─────┴─────┐  tap   ┌────────────── core (spice/core.spice) ───────┐   │
      │ divider   ├───────►│ comparator: PMOS pair, two stages,           │ comp_ok, bias_ok
      │ 3:2 rhigh │  vref ►│   hysteresis, 5-bit trim DAC, cal and eq     ├──► ls_down ──┐
-     └─────┬─────┘        │ Redouté feedback mirror, 20 pF filter ──► bias├──► imon      │
+     └─────┬─────┘        │ Redouté feedback mirror, gate filter ───► bias├──► imon      │
  iref ─────────────────────►                                              │              │
            │ en_a         └────────▲───────────────────────▲──────────────┘              │
            │                       │ trim, cal, eq, rel,   │ bias                        │
@@ -42,6 +42,8 @@ and "bench" is `signoff sim` of that bench alone at the corners given, during de
 | falling threshold after trim | 2.975 to 3.025 V | 2.9896 to 3.0013 V (typical and slow_cold, 16 of 20 mismatch samples) | full run; some runs stop, see below |
 | hysteresis | 30 to 70 mV | 44.9 to 51.8 mV over the corners | full run |
 | mirror DC shift, 5 uA at 1 MHz | under 50 nA (20 nA stretch) | 10.1 nA at typical | emi bench |
+| mirror output ripple, 5 uA at 1 MHz, block alone | under 1% | 0.080 to 0.215% over the corners | mirror_emi bench |
+| mirror output DC shift, 5 uA at 1 MHz, block alone | under 50 nA | 3.2 to 3.7 nA over the corners | mirror_emi bench |
 | falling threshold shift with injection | under 5 mV | 0.7 to 1.7 mV over the corners | full run |
 | false resets at vfall + 50 mV with injection | 0 | 0 at typical | emi bench |
 | release after the rising crossing | 3 to 8 us | 3.6 to 7.9 us over the corners, 10 us, 5 mV/us and 1 us ramps | full run and release bench |
@@ -50,8 +52,8 @@ and "bench" is `signoff sim` of that bench alone at the corners given, during de
 | reset assertion, 100 mV step | under 1 us | 0.23 to 0.28 us over the corners | full run |
 | supply current enabled / disabled | 45 uA / 200 nA | not measured: the supply bench stops | listed |
 | whole sequence (function) | ok | ok at the three corners | full run |
-| mirror phase margin | over 45 deg | 99.3 to 99.8 deg, rail at 2.7 and 3.6 V | full run |
-| bias start-up after a 1 us ramp | under 5 us | 2.2 to 2.7 us over the corners | startup bench |
+| mirror phase margin | over 45 deg | 98.8 to 99.2 deg over the corners, rail at 2.7 and 3.6 V | mirror_loop bench |
+| bias start-up after a 1 us ramp | under 5 us | 2.7 to 2.8 us over the corners | startup bench |
 | comparator resolution, 1 mV | under 300 ns | 69 to 126 ns over the corners | full run |
 | model, logic bench, flow | | not built | listed |
 
