@@ -28,7 +28,8 @@ vcmpm cmp_hold ib_cmp 0
 vdly dly_hold 0 pwl(0 0 1u 0.44)
 vdlym dly_hold ib_dly 0
 
-* the output filter settles for 100 us after the injection starts, before the injected window
+* the post's quiet window starts at 40 us, well after the bypass has opened, and its
+* injected window 100 us after the injection starts, once the output filter has settled
 .control
 set num_threads=1
 save i(vcmpm) i(vdlym)
