@@ -32,10 +32,18 @@ build/venv/.done:
 sim: all
 	signoff sim signoff/monitor.toml $(BENCH) --corner $(CORNER)
 
-# the whole monitor at the typical corner: thresholds and release time
+# the whole monitor at the typical corner, no mismatch samples, benches side by side
+TYPICAL := trip release wake assert emi function
+
 typical: all
-	signoff sim signoff/monitor.toml trip --corner typical
-	signoff sim signoff/monitor.toml release --corner typical
+	@mkdir -p build/typical
+	@pids=""; for bench in $(TYPICAL); do \
+		signoff sim signoff/monitor.toml $$bench --corner typical --samples 0 > build/typical/$$bench.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(TYPICAL:%=build/typical/%.log); \
+	exit $$status
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -10,7 +10,7 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=1 code_ovr=16 t_code=1 t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1
 vrefsup refsup avdd 0
 
 vdvdd dvdd_src 0 pwl(0 0 1u {vdd})

@@ -10,7 +10,7 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=5u t_emi=72u t_ovr=1 code_ovr=16 t_code=1 t_imon=0.5u
+.param i_emi=5u t_emi=72u t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=0.5u
 vrefsup refsup avdd 0
 
 * quiet: imon at vrail, then vfall; injected: imon at vrail, then vfall; then held at vfall + 50 mV for 50 periods

@@ -26,7 +26,8 @@ vbench bdvdd 0 {vdd}
 * and a sine sets no steep edges for the analog solver to follow
 bclk clk 0 v={vdd}*0.5*(1+sin(2*pi*10e6*(time-20e-9)))
 xben en en_src_r bdvdd 0 sg13g2_buf_1
-vovr ovr_src 0 pwl(0 0 {t_ovr} 0 {t_ovr+1n} {vdd})
+* trim_ovr rises at t_ovr and falls at t_ovr_off
+vovr ovr_src 0 pwl(0 0 {t_ovr} 0 {t_ovr+1n} {vdd} {t_ovr_off} {vdd} {t_ovr_off+1n} 0)
 xbovr trim_ovr ovr_src_r bdvdd 0 sg13g2_buf_1
 * the override code steps up by one at t_code
 vtin4 tin4_src 0 pwl(0 {vdd*(floor((code_ovr)/16)-2*floor((code_ovr)/32))} {t_code} {vdd*(floor((code_ovr)/16)-2*floor((code_ovr)/32))} {t_code+1n} {vdd*(floor((code_ovr+1)/16)-2*floor((code_ovr+1)/32))})

@@ -10,7 +10,7 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=1 code_ovr=16 t_code=1 t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1
 vrefsup refsup avdd 0
 
 * power-up in 10 us; brown-out and a 5 mV/us ramp; rail lost, then power-up in 1 us
@@ -34,5 +34,7 @@ let t_release_us = (rise_b - cross_b)*1e6
 print t_release_us
 let t_release_us = (rise_c - cross_c)*1e6
 print t_release_us
+let t_release_fast_us = t_release_us
+print t_release_fast_us
 .endc
 .end

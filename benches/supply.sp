@@ -8,7 +8,7 @@
 .include ../build/ctrl/ctrl_gates.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=0 code_ovr=16 t_code=1 t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=0 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1
 
 * step control
 * steps are held to 0.1 ns across every clock and en edge, the charge tolerance is set below a

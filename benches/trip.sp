@@ -10,7 +10,7 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=81u code_ovr=16 t_code=131u t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=81u t_ovr_off=2 code_ovr=16 t_code=131u t_imon=1
 vrefsup refsup avdd 0
 
 * supplies: slow ramps only within 60 mV of a trip
@@ -22,7 +22,7 @@ vavdd avdd_src 0 pwl(0 0 5u 2.90 10u 3.015 13u 3.015 43u 3.075 49u 3.075 50u 3.0
 
 .control
 set num_threads=1
-save v(avdd) v(xdut.comp_d) v(xdut.tap) v(vref) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
+save v(avdd) v(xdut.comp_d) v(xdut.tap) v(vref) i(vvref) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
 tran 50n 181u
 meas tran vrise_v find v(avdd) when v(xdut.comp_d)=0.5 rise=1 td=13u
 meas tran vfall_v find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=50u
@@ -43,6 +43,10 @@ let offset_next_mv = (vfall_next_v*ratio - vref_dc)*1000
 let lsb_mv = abs(offset_untrimmed_mv - offset_next_mv)
 let residual_lsb = offset_trimmed_mv/lsb_mv
 
+* load on vref while the rail is still at 0 V
+meas tran ivref_0 find i(vvref) at=10n
+let vref_load_ua = abs(ivref_0)*1e6
+
 * code found by the search
 meas tran b4 find v(trim_out4) at=48u
 meas tran b3 find v(trim_out3) at=48u
@@ -50,6 +54,6 @@ meas tran b2 find v(trim_out2) at=48u
 meas tran b1 find v(trim_out1) at=48u
 meas tran b0 find v(trim_out0) at=48u
 let code = 16*(b4 gt 0.6) + 8*(b3 gt 0.6) + 4*(b2 gt 0.6) + 2*(b1 gt 0.6) + (b0 gt 0.6)
-print hyst_mv ratio offset_trimmed_mv offset_untrimmed_mv lsb_mv residual_lsb code
+print hyst_mv ratio offset_trimmed_mv offset_untrimmed_mv lsb_mv residual_lsb code vref_load_ua
 .endc
 .end
