@@ -20,10 +20,20 @@ C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=en_b}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=x}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=avdd}
 T {filter and dominant pole} 380 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=C1 model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=C1 model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
 T {20 pF, loop crossover near 0.2 MHz} 420 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -430 0 0 {name=l5 lab=x}
 C {lab_pin.sym} 400 -370 0 0 {name=l6 lab=vss}
+T {four units, since one MIM may not exceed 5625 um2} 600 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C2 model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -430 0 0 {name=l101 lab=x}
+C {lab_pin.sym} 600 -370 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 680 -400 0 0 {name=C3 model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 680 -430 0 0 {name=l103 lab=x}
+C {lab_pin.sym} 680 -370 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 760 -400 0 0 {name=C4 model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 -430 0 0 {name=l105 lab=x}
+C {lab_pin.sym} 760 -370 0 0 {name=l106 lab=vss}
 T {mirror input, 20 unit fingers} -20 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M2 l=8u w=20u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {0.5 uA a finger, long for rout and matching} 40 -220 0 0 0.2 0.2 {}
