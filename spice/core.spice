@@ -5,7 +5,4 @@
 xmirror iref nb nb ib_cmp ib_dly en avdd vss mirror
 xcmp tap vref ib_cmp hyst_en rel cal eq trim4 trim3 trim2 trim1 trim0 imon_en en comp_ok bias_ok imon avdd vss comparator
 
-* wire loads until the core is drawn
-xw1 nb vss cparasitic C=5f
-xw2 ib_cmp vss cparasitic C=5f
 .ends core
