@@ -41,9 +41,9 @@ XMNLDR      nmos  1u     8u     1   loads
 XMNLDT      nmos  1u     8u     1   loads
 XMNDIOR     nmos  0.3u   40u    1   diodes
 XMNDIOT     nmos  0.3u   40u    1   diodes
-XMNEQ       nmos  0.5u   0.45u  1   nlogic
-XMNOFF1     nmos  0.5u   0.45u  1   nlogic
-XMNOFF2     nmos  0.5u   0.45u  1   nlogic
+XMNEQ       nmos  0.5u   0.45u  1   switches
+XMNOFF1     nmos  0.5u   0.45u  1   switches
+XMNOFF2     nmos  0.5u   0.45u  1   switches
 XMPCALB     pmos  1u     0.45u  1   plogic
 XMNCALB     nmos  0.5u   0.45u  1   nlogic
 XMNTAP      nmos  1u     0.45u  1   nlogic
@@ -84,23 +84,23 @@ XMNT3       nmos  0.5u   0.45u  1   nlogic
 XMPT4       pmos  1u     0.45u  1   plogic
 XMNT4       nmos  0.5u   0.45u  1   nlogic
 XMNU0       nmos  0.5u   4u     1   dac
-XMNS0R      nmos  0.5u   0.45u  1   nlogic
-XMNS0T      nmos  0.5u   0.45u  1   nlogic
+XMNS0R      nmos  0.5u   0.45u  1   switches
+XMNS0T      nmos  0.5u   0.45u  1   switches
 XMNU1       nmos  1u     4u     2   dac
-XMNS1R      nmos  0.5u   0.45u  1   nlogic
-XMNS1T      nmos  0.5u   0.45u  1   nlogic
+XMNS1R      nmos  0.5u   0.45u  1   switches
+XMNS1T      nmos  0.5u   0.45u  1   switches
 XMNU2       nmos  2u     4u     4   dac
-XMNS2R      nmos  0.5u   0.45u  1   nlogic
-XMNS2T      nmos  0.5u   0.45u  1   nlogic
+XMNS2R      nmos  0.5u   0.45u  1   switches
+XMNS2T      nmos  0.5u   0.45u  1   switches
 XMNU3       nmos  4u     4u     8   dac
-XMNS3R      nmos  0.5u   0.45u  1   nlogic
-XMNS3T      nmos  0.5u   0.45u  1   nlogic
+XMNS3R      nmos  0.5u   0.45u  1   switches
+XMNS3T      nmos  0.5u   0.45u  1   switches
 XMNU4       nmos  8u     4u     16  dac
-XMNS4R      nmos  0.5u   0.45u  1   nlogic
-XMNS4T      nmos  0.5u   0.45u  1   nlogic
+XMNS4R      nmos  0.5u   0.45u  1   switches
+XMNS4T      nmos  0.5u   0.45u  1   switches
 XMNUFIX     nmos  0.5u   4u     1   dac
 XMNHYS      nmos  17u    4u     34  sink
-XMNHSW      nmos  0.5u   0.45u  1   nlogic
+XMNHSW      nmos  0.5u   0.45u  1   switches
 XMPHAa      pmos  1u     0.45u  1   plogic
 XMPHAb      pmos  1u     0.45u  1   plogic
 XMNHAa      nmos  1u     0.45u  1   nlogic
@@ -225,6 +225,9 @@ NETS = {
     "bias_ok": "XMPBOKb.d XMNBOKa.d XMNBOKb.d",
 }
 
+# first-stage outputs, kept a free track away from every other wire
+QUIET = {"d1", "o1"}
+
 PORTS = ("iref tap vref hyst_en rel cal eq trim4 trim3 trim2 trim1 trim0 imon_en en ib_dly "
          "comp_ok bias_ok imon avdd vss").split()
 
@@ -240,9 +243,10 @@ GROUPS = [
     ("bias_in", 3, "bt", ""),
     ("loads", 4, "", ""),
     ("dac", 5, "", "- XMNU4 XMNU3 XMNU2 XMNU1 XMNU0 XMNUFIX XMNU1 XMNU2 XMNU3 XMNU4 -"),
-    ("sink", 6, "", "- XMNSTEPREF XMNHYS XMNU2ND -"),
-    ("sink", 7, "", "- XMNU2ND XMNHYS XMNSTEPREF -"),
-    ("diodes", 8, "", ""),
+    ("switches", 5, "", ""),
+    ("diodes", 6, "", ""),
+    ("sink", 7, "", "- XMNSTEPREF XMNHYS XMNU2ND -"),
+    ("sink", 8, "", "- XMNU2ND XMNHYS XMNSTEPREF -"),
     ("mirror", 9, "", "- " + " ".join(
         "XM2 XM2 XM2 XM5 XM2 XM2 XM6 XM2 XM2 XM9 XM2 XM2 XM2".split()
         + ["XM7"]
@@ -398,6 +402,18 @@ class Channel:
             self.nets.append(net)
 
 
+def stack(nets):
+    """Track slots of a channel, with a free slot on each side of a quiet net."""
+    slots = {}
+    i = 0
+    for k, net in enumerate(nets):
+        if k and (net in QUIET or nets[k - 1] in QUIET):
+            i += 1
+        slots[net] = i
+        i += 1
+    return slots, i
+
+
 def build(path):
     load_library()
     devices, terminals = read_tables()
@@ -480,13 +496,16 @@ def build(path):
     y = 0.0
     for data in row_data:
         n_down = len(data["down"].nets)
+        slots_down, n_down = stack(data["down"].nets)
+        slots_up, n_up = stack(data["up"].nets)
         data["y0"] = y + n_down * PITCH + 2.3
-        for i, net in enumerate(data["down"].nets):
+        data["low"] = y
+        for net, i in slots_down.items():
             data["down"].y[net] = data["y0"] - 2.3 - i * PITCH
         top_device = data["y0"] + data["height"]
-        for i, net in enumerate(data["up"].nets):
+        for net, i in slots_up.items():
             data["up"].y[net] = top_device + 1.5 + i * PITCH
-        y = top_device + 1.5 + len(data["up"].nets) * PITCH + ROW_GAP
+        y = top_device + 1.5 + n_up * PITCH + ROW_GAP
 
     # side column: each group of parallel capacitors in a square array under one plate pair
     side_top = -1e9
@@ -536,8 +555,7 @@ def build(path):
 
     # place the rows and draw their devices
     for data in row_data:
-        low = data["y0"] - 2.3 - len(data["down"].nets) * PITCH
-        x0 = side_width + SIDE_GAP if low < side_top else 0.0
+        x0 = side_width + SIDE_GAP if data["low"] < side_top else 0.0
         data["x0"] = x0
         draw_row(draw, top, data, terminals, x0)
 
@@ -583,7 +601,11 @@ def draw_row(draw, top, data, terminals, x0):
             if kind == "dummy":
                 length = unit.device["l"]
                 finger = unit.device["w"] / unit.device["ng"]
-                draw.box("poly", x, y0 - 0.18, x + length, y0 + finger + 0.18)
+                # dummy gate held off by the tie below
+                xc = round(x + length / 2, 3)
+                draw.box("poly", x, y0 - 1.0, x + length, y0 + finger + 0.18)
+                draw.square("cont", xc, y0 - 0.82, 0.16)
+                draw.box("metal1", xc - 0.15, y0 - 1.3, xc + 0.15, y0 - 0.65)
                 continue
             offset = pya.DVector(x, y0) + unit.origin
             top.insert(pya.DCellInstArray(unit.cell.cell_index(), pya.DTrans(offset) * unit.trans))
@@ -645,11 +667,13 @@ def draw_wires(draw, channels, m4_blocked):
         for k in range(2000):
             x = pref + (k + 1) // 2 * PITCH * (1 if k % 2 else -1)
             box = pya.DBox(x - WIRE / 2, lo, x + WIRE / 2, hi)
-            if all(not box.enlarged(0.3, 0.3).overlaps(b) for b in trunks + m4_blocked):
+            clear = 0.3 + (PITCH if net in QUIET else 0.0)
+            if all(not box.enlarged(clear + PITCH * q, clear).overlaps(b)
+                   for b, q in trunks + [(b, False) for b in m4_blocked]):
                 break
         else:
             raise SystemExit(f"no room for the trunk of {net}")
-        trunks.append(box)
+        trunks.append((box, net in QUIET))
         draw.box("metal4", box.left, box.bottom, box.right, box.top)
         for c in chans:
             draw.via("via3", x, c.y[net])
@@ -675,7 +699,20 @@ def draw_wires(draw, channels, m4_blocked):
         raise SystemExit(f"ports with no track: {' '.join(sorted(missing))}")
 
 
+def picture(gds, png):
+    view = pya.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1200, 900)
+
+
 if __name__ == "__main__":
-    target = os.environ.get("CORE_GDS", "build/layout/core.gds")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    build(target)
+    args = sys.argv[1:]
+    if args[:1] == ["--png"]:
+        picture(args[2], args[1])
+    else:
+        target = args[0] if args else "build/layout/core.gds"
+        os.makedirs(os.path.dirname(target), exist_ok=True)
+        build(target)
