@@ -225,8 +225,8 @@ NETS = {
     "bias_ok": "XMPBOKb.d XMNBOKa.d XMNBOKb.d",
 }
 
-# first-stage outputs, kept a free track away from every other wire
-QUIET = {"d1", "o1"}
+# first-stage outputs and the mirror gate, kept a free track away from other wires
+QUIET = {"d1", "o1", "nb"}
 
 PORTS = ("iref tap vref hyst_en rel cal eq trim4 trim3 trim2 trim1 trim0 imon_en en ib_dly "
          "comp_ok bias_ok imon avdd vss").split()
@@ -236,23 +236,23 @@ PORTS = ("iref tap vref hyst_en rel cal eq trim4 trim3 trim2 trim1 trim0 imon_en
 GROUPS = [
     ("filter", 0, "", ""),
     ("nlogic", 0, "", ""),
-    ("plogic", 1, "avdd", ""),
-    ("sources", 2, "avdd", ""),
-    ("pair", 3, "tail", "- XMPINR XMPINT XMPINT XMPINR -"),
-    ("replica", 3, "rt", "- XMPRA XMPRB XMPRB XMPRA -"),
-    ("bias_in", 3, "bt", ""),
-    ("loads", 4, "", ""),
+    ("plogic", 0, "avdd", ""),
+    ("sources", 1, "avdd", ""),
+    ("pair", 1, "tail", "- XMPINR XMPINT XMPINT XMPINR -"),
+    ("replica", 1, "rt", "- XMPRA XMPRB XMPRB XMPRA -"),
+    ("bias_in", 1, "bt", ""),
+    ("res", 2, "", ""),
+    ("loads", 3, "", ""),
+    ("diodes", 4, "", ""),
     ("dac", 5, "", "- XMNU4 XMNU3 XMNU2 XMNU1 XMNU0 XMNUFIX XMNU1 XMNU2 XMNU3 XMNU4 -"),
     ("switches", 5, "", ""),
-    ("diodes", 6, "", ""),
-    ("sink", 7, "", "- XMNSTEPREF XMNHYS XMNU2ND -"),
-    ("sink", 8, "", "- XMNU2ND XMNHYS XMNSTEPREF -"),
-    ("mirror", 9, "", "- " + " ".join(
+    ("sink", 6, "", "- XMNSTEPREF XMNHYS XMNU2ND -"),
+    ("sink", 7, "", "- XMNU2ND XMNHYS XMNSTEPREF -"),
+    ("mirror", 8, "", "- " + " ".join(
         "XM2 XM2 XM2 XM5 XM2 XM2 XM6 XM2 XM2 XM9 XM2 XM2 XM2".split()
         + ["XM7"]
         + "XM2 XM2 XM2 XM9 XM2 XM2 XM6 XM2 XM2 XM5 XM2 XM2 XM2".split()) + " -"),
-    ("long_p", 10, "avdd", ""),
-    ("res", 11, "", ""),
+    ("long_p", 9, "avdd", ""),
 ]
 
 LIBRARY = "SG13_dev"
@@ -492,72 +492,44 @@ def build(path):
             for unit in units:
                 row_data[index]["down"].need(terminals[(unit.device["name"], role)])
 
+    # side column of capacitor arrays, each under one plate pair
+    arrays = {}
+    for index, units in side:
+        columns = math.ceil(math.sqrt(len(units)))
+        size = max(max(u.width, u.height) for u in units)
+        step = size + CAP_GAP
+        width = columns * step - CAP_GAP
+        height = math.ceil(len(units) / columns) * step - CAP_GAP
+        arrays.setdefault(index, []).append((units, columns, step, width, height))
+    side_width = max((a[3] + 4.5 for group in arrays.values() for a in group), default=0.0)
+    x_beside = side_width + SIDE_GAP
+    widest = max(max(g["end"] for g in data["items"]) for data in row_data)
+
     # rows bottom up: source channel, taps, devices, gate bars, gate channel
+    # A row too long to sit beside the side column starts above it.
+    side_top = -1e9
+    m4_blocked = []
     y = 0.0
-    for data in row_data:
-        n_down = len(data["down"].nets)
+    for index, data in enumerate(row_data):
+        length = max(g["end"] for g in data["items"])
+        if y < side_top and x_beside + length > widest:
+            y = side_top
         slots_down, n_down = stack(data["down"].nets)
         slots_up, n_up = stack(data["up"].nets)
-        data["y0"] = y + n_down * PITCH + 2.3
         data["low"] = y
+        data["y0"] = y + n_down * PITCH + 2.3
         for net, i in slots_down.items():
             data["down"].y[net] = data["y0"] - 2.3 - i * PITCH
         top_device = data["y0"] + data["height"]
         for net, i in slots_up.items():
             data["up"].y[net] = top_device + 1.5 + i * PITCH
         y = top_device + 1.5 + n_up * PITCH + ROW_GAP
-
-    # side column: each group of parallel capacitors in a square array under one plate pair
-    side_top = -1e9
-    side_width = 0.0
-    m4_blocked = []
-    for index, units in side:
-        channel = row_data[index]["down"]
-        names = [u.device["name"] for u in units]
-        net_p, = {terminals[(n, "p")] for n in names}
-        net_m, = {terminals[(n, "m")] for n in names}
-        columns = math.ceil(math.sqrt(len(units)))
-        lines = math.ceil(len(units) / columns)
-        size = max(max(u.width, u.height) for u in units)
-        step = size + CAP_GAP
-        y_m = channel.y[net_m]
-        y_p = channel.y[net_p]
-        bottom = min(y_m, y_p) - 2.0
-        if bottom < side_top:
-            raise SystemExit(f"{names[0]}: overlaps the capacitors below")
-        for i, unit in enumerate(units):
-            offset = pya.DVector(i % columns * step, bottom + i // columns * step) + unit.origin
-            top.insert(pya.DCellInstArray(unit.cell.cell_index(), pya.DTrans(offset)))
-        box = pya.DBox(0, bottom, columns * step - CAP_GAP, bottom + lines * step - CAP_GAP)
-        if not (box.bottom + 1 < min(y_m, y_p) and max(y_m, y_p) < box.top - 1):
-            raise SystemExit(f"{names[0]}: its channel is outside the plate")
-        draw.box("metal5", box.left, box.bottom, box.right, box.top)
-        draw.box("topmetal1", box.left + 0.56, box.bottom + 0.56, box.right - 0.56, box.top - 0.56)
-
-        # bottom plate on metal 5, top plate from top metal 1 down at the channel
-        x_bottom = box.right + 1.0
-        x_top = box.right + 3.0
-        draw.box("metal5", box.right - 1.0, y_m - 0.3, x_bottom + 0.3, y_m + 0.3)
-        draw.via("via4", x_bottom, y_m)
-        draw.square("metal4", x_bottom, y_m, 0.4)
-        draw.via("via3", x_bottom, y_m)
-        channel.add(net_m, x_bottom, None)
-        draw.box("topmetal1", box.right - 3.0, y_p - 0.9, x_top + 0.9, y_p + 0.9)
-        draw.square("topvia1", x_top, y_p, 0.42)
-        draw.square("metal5", x_top, y_p, 1.2)
-        draw.via("via4", x_top, y_p)
-        draw.square("metal4", x_top, y_p, 0.4)
-        draw.via("via3", x_top, y_p)
-        channel.add(net_p, x_top, None)
-        m4_blocked.append(pya.DBox(box.left - 1, box.bottom - 1, x_top + 1.5, box.top + 1))
-        side_top = box.top + 5.0
-        side_width = max(side_width, x_top + 1.5)
-
-    # place the rows and draw their devices
-    for data in row_data:
-        x0 = side_width + SIDE_GAP if data["low"] < side_top else 0.0
-        data["x0"] = x0
-        draw_row(draw, top, data, terminals, x0)
+        for array in arrays.get(index, []):
+            box = place_array(draw, top, array, data["down"], terminals, side_top)
+            m4_blocked.append(box)
+            side_top = box.top + 4.0
+        data["x0"] = x_beside if data["low"] < side_top else 0.0
+        draw_row(draw, top, data, terminals, data["x0"])
 
     # tracks and trunks
     channels = [c for d in row_data for c in (d["down"], d["up"])]
@@ -565,6 +537,43 @@ def build(path):
 
     layout.write(path)
     return layout
+
+
+def place_array(draw, top, array, channel, terminals, side_top):
+    units, columns, step, width, height = array
+    names = [u.device["name"] for u in units]
+    net_p, = {terminals[(n, "p")] for n in names}
+    net_m, = {terminals[(n, "m")] for n in names}
+    y_m = channel.y[net_m]
+    y_p = channel.y[net_p]
+    bottom = min(y_m, y_p) - 2.0
+    if bottom < side_top:
+        raise SystemExit(f"{names[0]}: overlaps the capacitors below, so join a higher row")
+    for i, unit in enumerate(units):
+        offset = pya.DVector(i % columns * step, bottom + i // columns * step) + unit.origin
+        top.insert(pya.DCellInstArray(unit.cell.cell_index(), pya.DTrans(offset)))
+    box = pya.DBox(0, bottom, width, bottom + height)
+    if max(y_m, y_p) > box.top - 1:
+        raise SystemExit(f"{names[0]}: its channel is outside the plate")
+    draw.box("metal5", box.left, box.bottom, box.right, box.top)
+    draw.box("topmetal1", box.left + 0.56, box.bottom + 0.56, box.right - 0.56, box.top - 0.56)
+
+    # bottom plate on metal 5, top plate from top metal 1 down at the channel
+    x_bottom = box.right + 1.0
+    x_top = box.right + 3.0
+    draw.box("metal5", box.right - 1.0, y_m - 0.3, x_bottom + 0.3, y_m + 0.3)
+    draw.via("via4", x_bottom, y_m)
+    draw.square("metal4", x_bottom, y_m, 0.4)
+    draw.via("via3", x_bottom, y_m)
+    channel.add(net_m, x_bottom, None)
+    draw.box("topmetal1", box.right - 3.0, y_p - 0.9, x_top + 0.9, y_p + 0.9)
+    draw.square("topvia1", x_top, y_p, 0.42)
+    draw.square("metal5", x_top, y_p, 1.2)
+    draw.via("via4", x_top, y_p)
+    draw.square("metal4", x_top, y_p, 0.4)
+    draw.via("via3", x_top, y_p)
+    channel.add(net_p, x_top, None)
+    return pya.DBox(box.left - 1, box.bottom - 1, x_top + 1.5, box.top + 1)
 
 
 def draw_row(draw, top, data, terminals, x0):
