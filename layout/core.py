@@ -4,7 +4,7 @@ import sys
 
 import pya
 
-# name kind w l ng group; the nets below give every terminal but the bulk, which the group's well or the substrate sets
+# devices: name, kind, w, l, fingers, placement group
 DEVICES = """
 XM1         pmos  2u     0.45u  1   plogic
 XC1         cmim  57.5u  57.5u  1   filter
@@ -129,6 +129,7 @@ XMNBOKa     nmos  0.5u   0.45u  1   nlogic
 XMNBOKb     nmos  0.5u   0.45u  1   nlogic
 """
 
+# nets: every terminal but the bulk, which the group's well or the substrate sets
 NETS = {
     "x": "XM1.d XC1.p XC2.p XC3.p XC4.p XM2.d XM3.g XM16.d",
     "en_b_mirror": "XM1.g XM4.g XM8.g XM11.g XM12.g XM15.g XM17.d XM18.d",
@@ -311,7 +312,7 @@ class Drawing:
 
 
 class Unit:
-    """One PCell instance of a device, or a dummy gate."""
+    """One PCell instance: a device or one of its equal parts."""
 
     def __init__(self, layout, device, count):
         self.device = device
@@ -324,7 +325,6 @@ class Unit:
         if self.kind in ("rppd", "rhigh"):
             params["b"] = "0"
         self.cell = layout.create_cell(CELLS[self.kind], LIBRARY, params)
-        self.dbu = layout.dbu
         self.trans = pya.DTrans()
         if self.kind in ("rppd", "rhigh"):
             self.trans = pya.DTrans(pya.DTrans.R270)
@@ -355,6 +355,8 @@ def read_tables():
             device, role = item.split(".")
             if device not in devices:
                 raise SystemExit(f"net {net}: no device {device}")
+            if (device, role) in terminals:
+                raise SystemExit(f"{item} is on {terminals[(device, role)]} and {net}")
             terminals[(device, role)] = net
     for name, device in devices.items():
         roles = "dgs" if device["kind"] in ("nmos", "pmos") else "pm"
@@ -365,7 +367,7 @@ def read_tables():
 
 
 def expand(devices):
-    """Rows of groups, each a list of (device name or '-', split count)."""
+    """Rows of (group, well, names in order), and the number of parts of each device."""
     rows = {}
     placed = {}
     for group, row, well, order in GROUPS:
@@ -461,6 +463,8 @@ def build(path):
             x -= UNIT_GAP
             items.append({"group": group, "well": well, "kind": kinds.pop(), "start": start,
                           "end": x, "units": placed})
+        if not items:
+            raise SystemExit(f"row {index} holds capacitors alone: give them a row with devices")
         row_items.append(items)
 
     # terminals per row: gates up, sources, drains, taps and resistor ends down

@@ -18,11 +18,11 @@ $(CORE_SCHEMATIC): spice/core.spice build/xschem/mirror.spice build/xschem/compa
 # density is left to the chip's fill, as for any block
 drc: $(LAYOUT_GDS)
 	rm -rf build/layout/drc
-	python3 $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$(LAYOUT_GDS) --topcell=core \
-		--mp=1 --no_density --run_dir=build/layout/drc > build/layout/drc.log 2>&1; \
-		status=$$?; grep -E "Number of DRC errors|Violated rules" build/layout/drc.log; \
-		grep -q "Number of DRC errors for .*: 0$$" build/layout/drc.log && \
-		! grep -q "Number of DRC errors for .*: [1-9]" build/layout/drc.log && test $$status -eq 0
+	$(KLAYOUT_PYTHON) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$(LAYOUT_GDS) --topcell=core \
+		--mp=1 --no_density --density_thr=1 --run_dir=build/layout/drc > build/layout/drc.log 2>&1; \
+		status=$$?; errors=$$(cat build/layout/drc/*.lyrdb | grep -c '<item>'); \
+		echo "DRC errors: $$errors"; grep "Violated rules" build/layout/drc.log; \
+		test $$status -eq 0 -a $$errors -eq 0
 
 # the kit's reader takes kit devices as M, C and R elements, not as subcircuit calls
 build/layout/core_kit.spice: $(CORE_SCHEMATIC)
@@ -31,7 +31,7 @@ build/layout/core_kit.spice: $(CORE_SCHEMATIC)
 
 lvs-kit: $(LAYOUT_GDS) build/layout/core_kit.spice
 	rm -rf build/layout/lvs
-	python3 $(KLAYOUT_TECH)/tech/lvs/run_lvs.py --layout=$(LAYOUT_GDS) --netlist=build/layout/core_kit.spice \
+	$(KLAYOUT_PYTHON) $(KLAYOUT_TECH)/tech/lvs/run_lvs.py --layout=$(LAYOUT_GDS) --netlist=build/layout/core_kit.spice \
 		--topcell=core --run_dir=build/layout/lvs > build/layout/lvs.log 2>&1; \
 		grep -E "Netlists (don't )?match" build/layout/lvs.log; \
 		grep -q "Congratulations! Netlists match" build/layout/lvs.log
