@@ -20,6 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 
 include rtl/ctrl.mk
 include layout/rules.mk
+include layout/layout.mk
 
 venv: build/venv/.done
 
