@@ -214,3 +214,68 @@ runs of the last full run, at power-up, in the search and after the trim overrid
 runs that stop differ from one set of options to the next (KLU, trtol, reltol, gear), so
 the cause is not found yet. The rows of those benches stand in the pending list until
 every run goes through.
+
+## ctrl acted on rejected analog steps
+
+The Icarus cosimulation has no rollback. When ngspice rejected a time step after
+Icarus had run to its end, the log said "XSPICE time is behind vtime", and ctrl had
+already acted on analog values that were then thrown away. Uncapped whole-monitor runs
+printed it 2 to 9 times each. ctrl is now simulated as XSPICE digital primitives, one
+model for each kit cell type in the synthesised netlist (spice/logic_cells.spice), which
+ngspice rolls back with the analog solution. The logic netlist is the synthesised one
+with its cell names prefixed, so it is the same gates that the kit's cells would give.
+Every whole-monitor bench prints the count of such lines in its own log, and a row of
+the project's own requires zero.
+
+## Hysteresis switch interrupted its current
+
+MNHSW switched the hysteresis current onto d1 and cut it off otherwise, so kh fell to
+vss while the switch was off and jumped by about 1 V at each switching. MNHSD now steers
+the current into a dummy load (MNHDUM, a copy of the load device) while MNHSW is off, so
+kh stays near d1's level. The pair's tails and the bias detector's tail (tail, rt, bt)
+floated while disabled and are now pulled to vss by en_b.
+
+## Calibration switch loaded vref with the rail down
+
+The calibration switches were transmission gates whose PMOS wells sat on avdd. With the
+rail at 0 V and vref at 1.2 V, the drain junction of the PMOS on vref conducted about
+27 uA. The switches on gp are NMOS alone now. Their gates swing to the rail, so they
+still conduct at 1.2 V from a rail of 2.7 V. The trip bench reads vref's load at 10 ns,
+with the rail at 0 V.
+
+## Fast rail drop left comp_ok high
+
+A rail drop to 1.0 V within 20 ns starved the mirror and the comparator before the pair
+could flip. out2 had no pull-down without bias and comp_ok, tied to the sagging rail,
+still read high through ls_down. A rail-low flag needs no bias: MPGOOD, with its gate on
+vref, holds node good high only while avdd is more than its threshold above vref, and a
+long NMOS with its gate on the rail sinks it otherwise. The flag forces comp_ok low below
+1.83 to 2.14 V of rail (tt, ss and ff at -40 and 125 C, DC sweeps of the flag alone),
+well under the 2.7 V end of the range and above the 1.3 V drops. The assert and function
+benches drop the rail to 1.0 and 1.3 V in 20 and 200 ns and hold it 10 us.
+
+## Search left a one-sided residual
+
+The search keeps a bit when comp_ok reads high, so it stops at the last code that
+reads high and the trip lies between that code and the next. The residual was always on
+one side, up to one step. The fixed unit on o1 (MNUFIX) now sinks from o1 only while cal
+is high and goes to the dummy load after calibration. That moves the trip by half a
+step, so the residual is centred. The trip bench reads the residual from vfall and the
+divider ratio (tap over avdd on a quiet plateau), not from vref at the crossing, and
+measures the step itself from two falls at codes 16 and 17 through trim_ovr.
+
+## Emi bench compared two rail levels
+
+The emi bench read the mirror's quiet window at 3.3 V and its injected window at 3.12 V,
+so its DC shift (10.04 nA with the injection off) was the rail step. Both windows are now
+at vrail, and a zero-injection run is a row of the project's own. The figures read imon,
+which copies the comparator's tail at four times the mirror's comparator output, and are
+divided by four. The false-reset count fails its run when rst_n is low where the hold
+begins.
+
+## Schematics typed out by scripts
+
+The comparator and delay schematics were printed by scripts from device tables, so the
+schematic was not the source that a designer edits. The scripts are gone and the .sch
+files are the sources. The schematics test now checks that every block netlists to a
+subcircuit and that the levels above connect every port.
