@@ -25,7 +25,8 @@ vavdd avdd_src 0 pwl(0 0 10u 3.10 25u 3.10 25.01u 2.90 28u 2.90 29u 3.3
 .control
 set num_threads=1
 save v(avdd) v(rst_n)
-tran 5n 118u
+* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
+tran 5n 118u 0 5n
 meas tran released find v(rst_n) at=24.9u
 meas tran fall when v(rst_n)=0.5 fall=1 td=25u
 let t_assert_us = (fall - 25e-6)*1e6

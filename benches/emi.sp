@@ -29,7 +29,8 @@ bavdd avdd_src 0 v=v(railpwl) + (v(held) + 0.05 - v(railpwl))*min(max((time - 13
 .control
 set num_threads=1
 save v(avdd) v(rst_n) v(xdut.comp_d) i(vimonm)
-tran 50n 182u
+* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
+tran 50n 182u 0 5n
 meas tran vfall_quiet find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=34u
 meas tran vfall_injected find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=88u
 meas tran vhold find v(avdd) at=150u

@@ -40,7 +40,8 @@ vavdd avdd_src 0 pwl(0 0 10u 3.3
 .control
 set num_threads=1
 save v(avdd) v(rst_n) v(ready) v(xdut.comp_d) v(xdut.cal_d) v(xdut.hyst_d) v(xdut.por_n)
-tran 50n 294u
+* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
+tran 50n 294u 0 5n
 
 * a: no release before the search after the dip has ended, released by 34 us
 meas tran rst_max_a max v(rst_n) from=0 to=24u

@@ -20,6 +20,7 @@ vavdd avdd_src 0 pwl(0 0 10u {vrail} 60u {vrail})
 .control
 set num_threads=1
 save v(rst_n) v(ready) v(xdut.cal_d)
+* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
 tran 50n 60u 0 5n
 
 * released on the override with no search

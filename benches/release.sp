@@ -21,7 +21,8 @@ vavdd avdd_src 0 pwl(0 0 10u {vrail} 30u {vrail} 31u 2.90 32u 2.90 82u 3.15 90u 
 .control
 set num_threads=1
 save v(avdd) v(rst_n) v(xdut.comp_d)
-tran 50n 112u
+* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
+tran 50n 112u 0 5n
 meas tran cross_a when v(avdd)=3.05 rise=1
 meas tran rise_a when v(rst_n)=0.5 rise=1
 meas tran cross_b when v(xdut.comp_d)=0.5 rise=1 td=32u

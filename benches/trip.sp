@@ -23,7 +23,8 @@ vavdd avdd_src 0 pwl(0 0 5u 2.90 10u 3.015 13u 3.015 43u 3.075 49u 3.075 50u 3.0
 .control
 set num_threads=1
 save v(avdd) v(xdut.comp_d) v(xdut.tap) v(vref) i(vvref) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
-tran 50n 181u
+* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
+tran 50n 181u 0 5n
 meas tran vrise_v find v(avdd) when v(xdut.comp_d)=0.5 rise=1 td=13u
 meas tran vfall_v find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=50u
 meas tran vfall_untrimmed_v find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=90u
