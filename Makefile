@@ -50,6 +50,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) drc lvs-kit rules
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 ci: test

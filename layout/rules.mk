@@ -6,7 +6,7 @@ CORE_SCHEMATIC := build/core/core.spice
 all: $(CORE_SCHEMATIC)
 
 # the project's own LU.b and wide-line spacing checks on the drawn core
-rules: venv
+rules: venv $(CORE_GDS)
 	$(PYTHON) layout/rules.py $(CORE_GDS)
 
 # wire loads are dropped because LVS takes them for ideal elements, and the drawn core has its own
