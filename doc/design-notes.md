@@ -279,3 +279,15 @@ The comparator and delay schematics were printed by scripts from device tables, 
 schematic was not the source that a designer edits. The scripts are gone and the .sch
 files are the sources. The schematics test now checks that every block netlists to a
 subcircuit and that the levels above connect every port.
+
+## Divider mismatch set the threshold's spread
+
+The calibration trims the comparator's offset against vref, but it has no accurate rail
+to compare with, so the divider's ratio error passes straight to the threshold. With
+five units of 545 um2 the ratio's spread was 0.12% at 1 sigma (3.5 mV at the rail), more
+than the trimmed comparator's. Each unit is now two strings of two pieces of the same
+resistance, 4980 um2 a unit, and the 20 pieces are meant for a 4 by 5 common-centroid
+array. A 600-sample Monte Carlo of the divider alone (rhigh mismatch, typical) gives
+0.041% against 0.117% for the old units, so 3.7 mV at the rail at 3 sigma, below the
+trim's residual budget of 3.75 mV. The units' capacitance to substrate (about 2 pF in
+all) delays the tap by about 0.15 us on a ramp, which the assertion time can spare.
