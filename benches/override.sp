@@ -10,7 +10,8 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=0.5u t_ovr_off=30u code_ovr=16 t_code=1 t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=0.5u t_ovr_off=30u code_ovr=16 t_code=1 t_imon=1 tmax=5n
+.csparam tmax={tmax}
 vrefsup refsup avdd 0
 
 vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
@@ -20,8 +21,8 @@ vavdd avdd_src 0 pwl(0 0 10u {vrail} 60u {vrail})
 .control
 set num_threads=1
 save v(rst_n) v(ready) v(xdut.cal_d)
-* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
-tran 50n 60u 0 5n
+* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN
+tran 50n 60u 0 $&tmax
 
 * released on the override with no search
 meas tran rst_a find v(rst_n) at=29.9u

@@ -10,7 +10,8 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1 tmax=5n
+.csparam tmax={tmax}
 vrefsup refsup avdd 0
 
 * power-up in 10 us; brown-out and a 5 mV/us ramp; rail lost, then power-up in 1 us
@@ -21,8 +22,8 @@ vavdd avdd_src 0 pwl(0 0 10u {vrail} 30u {vrail} 31u 2.90 32u 2.90 82u 3.15 90u 
 .control
 set num_threads=1
 save v(avdd) v(rst_n) v(xdut.comp_d)
-* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
-tran 50n 112u 0 5n
+* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN
+tran 50n 112u 0 $&tmax
 meas tran cross_a when v(avdd)=3.05 rise=1
 meas tran rise_a when v(rst_n)=0.5 rise=1
 meas tran cross_b when v(xdut.comp_d)=0.5 rise=1 td=32u

@@ -10,7 +10,8 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=81u t_ovr_off=2 code_ovr=16 t_code=131u t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=81u t_ovr_off=2 code_ovr=16 t_code=131u t_imon=1 tmax=5n
+.csparam tmax={tmax}
 vrefsup refsup avdd 0
 
 * supplies: slow ramps only within 60 mV of a trip
@@ -23,8 +24,8 @@ vavdd avdd_src 0 pwl(0 0 5u 2.90 10u 3.015 13u 3.015 43u 3.075 49u 3.075 50u 3.0
 .control
 set num_threads=1
 save v(avdd) v(xdut.comp_d) v(xdut.tap) v(vref) i(vvref) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
-* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
-tran 50n 181u 0 5n
+* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN
+tran 50n 181u 0 $&tmax
 meas tran vrise_v find v(avdd) when v(xdut.comp_d)=0.5 rise=1 td=13u
 meas tran vfall_v find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=50u
 meas tran vfall_untrimmed_v find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=90u

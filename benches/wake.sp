@@ -10,7 +10,8 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1
+.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1 tmax=5n
+.csparam tmax={tmax}
 vrefsup refsup avdd 0
 
 * release, sleep with the filter drained, slow fall for vfall, release, hold at vfall + 20 mV, sleep again
@@ -33,8 +34,8 @@ sdrain xdut.xcore.xmirror.x 0 drain 0 drainswitch
 .control
 set num_threads=1
 save v(avdd) v(rst_n) v(ready) v(xdut.comp_d) v(xdut.cal_d) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
-* steps held to 5 ns: a longer step across a switching event can send Newton to NaN
-tran 50n 100u 0 5n
+* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN
+tran 50n 100u 0 $&tmax
 meas tran vfall find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=37u
 meas tran vhold find v(avdd) at=90u
 let bits = v(trim_out4)*16 + v(trim_out3)*8 + v(trim_out2)*4 + v(trim_out1)*2 + v(trim_out0)
