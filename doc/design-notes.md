@@ -279,3 +279,121 @@ The comparator and delay schematics were printed by scripts from device tables, 
 schematic was not the source that a designer edits. The scripts are gone and the .sch
 files are the sources. The schematics test now checks that every block netlists to a
 subcircuit and that the levels above connect every port.
+
+## Crossings of the ranges
+
+The signoff corners set the MOS, resistor and capacitor corners, the temperature and
+the supplies together, and the specification's ranges allow other combinations. Each
+block's shortest bench was therefore run once, outside CI, at four crossings. Two are
+the slow_cold and fast_hot corners with the rail at 2.7 V, which signoff sets with
+--corner and --at vrail=2.7. The other two put rhigh, rppd and cap_cmim at one extreme
+and the MOS at the other (mos_ff with res_wcs and cap_wcs, mos_ss with res_bcs and
+cap_bcs). They keep the temperature and supplies of their MOS corner (125 C and a 1.32 V
+core supply with mos_ff, -40 C and 1.08 V with mos_ss, a 3.3 V rail in both). Signoff
+cannot set these, so they run as scratch copies of the decks with the kit's sections,
+.temp and .param changed, in plain ngspice. Set to slow_cold, the scratch decks of the block benches give
+exactly signoff's figures.
+
+The temperature of the passive crossings was chosen from the block benches run at both
+ends. The delay is the figure nearest its limit, and it is nearer at 125 C with mos_ff
+(3.492 against 3.460 us, maximum 3.8 us) and at -40 C with mos_ss (2.888 against
+2.917 us, minimum 2.8 us). With mos_ss the other end is worse for the comparator's
+resolution (166 ns), the mirror's start-up (2.96 us) and the divider (2.9987 V), all
+met, and an extra trip run there gave a vfall of 2.9983 V, 44.0 mV of hysteresis and a
+residual of -0.14 step.
+
+The trip bench holds the rail between 2.90 and 3.10 V whatever vrail is, so the divider
+and the level shifters also go through benches/levels.sp at every crossing. It drives
+the divider's enable through an ls_up, with supply_ok as in the monitor, and an ls_down
+into a logic input. Its vth_ratio_v is the 1.2 V reference over the divider's ratio,
+the threshold that the ratio alone sets, because the trim corrects the comparator and
+not the divider. The 100 ns limit of the shifters is one clock period, a bound of this
+check rather than a row of the specification, and both shifters swung to within 0.003%
+of their supply at every crossing. The comparator bench reads hysteresis at its input,
+so its limit is the hysteresis row times the divider's 0.4. supply_ok has no row, so
+avdd_alive must rise below the 2.7 V end of the rail and dvdd_alive below the
+crossing's core supply. Its deck has no resistor or capacitor, so its passive crossings
+are the slow_cold and fast_hot corners at 3.3 V. The whole monitor was taken through
+the trip bench at the two passive crossings, without mismatch.
+
+| Block | Bench | Crossing | Figure | Value | Limit | Met |
+|---|---|---|---|---|---|---|
+| mirror | mirror_loop | ss, -40 C, 2.7 V rail | pm_deg | 99.0 | at least 45 deg | yes |
+| mirror | mirror_loop | ff, 125 C, 2.7 V rail | pm_deg | 99.2 | at least 45 deg | yes |
+| mirror | mirror_loop | ff, res and cap wcs, 125 C | pm_deg | 100.2 | at least 45 deg | yes |
+| mirror | mirror_loop | ss, res and cap bcs, -40 C | pm_deg | 97.9 | at least 45 deg | yes |
+| mirror | startup | ss, -40 C, 2.7 V rail | t_bias_us | 2.81 | at most 5 us | yes |
+| mirror | startup | ff, 125 C, 2.7 V rail | t_bias_us | 2.83 | at most 5 us | yes |
+| mirror | startup | ff, res and cap wcs, 125 C | t_bias_us | 3.23 | at most 5 us | yes |
+| mirror | startup | ss, res and cap bcs, -40 C | t_bias_us | 2.33 | at most 5 us | yes |
+| mirror | mirror_emi | ss, -40 C, 2.7 V rail | ripple_pct | 0.080 | at most 1 % | yes |
+| mirror | mirror_emi | ff, 125 C, 2.7 V rail | ripple_pct | 0.215 | at most 1 % | yes |
+| mirror | mirror_emi | ff, res and cap wcs, 125 C | ripple_pct | 0.089 | at most 1 % | yes |
+| mirror | mirror_emi | ss, res and cap bcs, -40 C | ripple_pct | 0.193 | at most 1 % | yes |
+| mirror | mirror_emi | ss, -40 C, 2.7 V rail | dc_shift_na | 3.94 | at most 50 nA | yes |
+| mirror | mirror_emi | ff, 125 C, 2.7 V rail | dc_shift_na | 3.22 | at most 50 nA | yes |
+| mirror | mirror_emi | ff, res and cap wcs, 125 C | dc_shift_na | 2.13 | at most 50 nA | yes |
+| mirror | mirror_emi | ss, res and cap bcs, -40 C | dc_shift_na | 5.60 | at most 50 nA | yes |
+| comparator | comparator | ss, -40 C, 2.7 V rail | t_resolve_ns | 99 | at most 300 ns | yes |
+| comparator | comparator | ff, 125 C, 2.7 V rail | t_resolve_ns | 149 | at most 300 ns | yes |
+| comparator | comparator | ff, res and cap wcs, 125 C | t_resolve_ns | 152 | at most 300 ns | yes |
+| comparator | comparator | ss, res and cap bcs, -40 C | t_resolve_ns | 103 | at most 300 ns | yes |
+| comparator | comparator | ss, -40 C, 2.7 V rail | hyst_mv | 22.0 | 12 to 28 mV | yes |
+| comparator | comparator | ff, 125 C, 2.7 V rail | hyst_mv | 19.3 | 12 to 28 mV | yes |
+| comparator | comparator | ff, res and cap wcs, 125 C | hyst_mv | 22.7 | 12 to 28 mV | yes |
+| comparator | comparator | ss, res and cap bcs, -40 C | hyst_mv | 18.7 | 12 to 28 mV | yes |
+| delay | delay | ss, -40 C, 2.7 V rail | t_delay_us | 3.473 | 2.8 to 3.8 us | yes |
+| delay | delay | ff, 125 C, 2.7 V rail | t_delay_us | 2.897 | 2.8 to 3.8 us | yes |
+| delay | delay | ff, res and cap wcs, 125 C | t_delay_us | 3.492 | 2.8 to 3.8 us | yes |
+| delay | delay | ss, res and cap bcs, -40 C | t_delay_us | 2.888 | 2.8 to 3.8 us | yes |
+| supply_ok | supply_ok | ss, -40 C, 2.7 V rail | avdd_alive_rise_v | 0.90 | below 2.7 V | yes |
+| supply_ok | supply_ok | ff, 125 C, 2.7 V rail | avdd_alive_rise_v | 0.98 | below 2.7 V | yes |
+| supply_ok | supply_ok | ff, res and cap wcs, 125 C | avdd_alive_rise_v | 0.98 | below 2.7 V | yes |
+| supply_ok | supply_ok | ss, res and cap bcs, -40 C | avdd_alive_rise_v | 0.92 | below 2.7 V | yes |
+| supply_ok | supply_ok | ss, -40 C, 2.7 V rail | dvdd_alive_rise_v | 0.80 | below vdd | yes |
+| supply_ok | supply_ok | ff, 125 C, 2.7 V rail | dvdd_alive_rise_v | 0.60 | below vdd | yes |
+| supply_ok | supply_ok | ff, res and cap wcs, 125 C | dvdd_alive_rise_v | 0.64 | below vdd | yes |
+| supply_ok | supply_ok | ss, res and cap bcs, -40 C | dvdd_alive_rise_v | 0.84 | below vdd | yes |
+| supply_ok | supply_ok | ss, -40 C, 2.7 V rail | i_static_na | 31 | no row (open item supply_ok_static) | reported |
+| supply_ok | supply_ok | ff, 125 C, 2.7 V rail | i_static_na | 28 | no row (open item supply_ok_static) | reported |
+| supply_ok | supply_ok | ff, res and cap wcs, 125 C | i_static_na | 53 | no row (open item supply_ok_static) | reported |
+| supply_ok | supply_ok | ss, res and cap bcs, -40 C | i_static_na | 84 | no row (open item supply_ok_static) | reported |
+| divider | levels | ss, -40 C, 2.7 V rail | vth_ratio_v | 2.9997 | 2.975 to 3.025 V | yes |
+| divider | levels | ff, 125 C, 2.7 V rail | vth_ratio_v | 2.9987 | 2.975 to 3.025 V | yes |
+| divider | levels | ff, res and cap wcs, 125 C | vth_ratio_v | 2.9993 | 2.975 to 3.025 V | yes |
+| divider | levels | ss, res and cap bcs, -40 C | vth_ratio_v | 2.9995 | 2.975 to 3.025 V | yes |
+| ls_up | levels | ss, -40 C, 2.7 V rail | t_up_ns | 1.47 | at most 100 ns | yes |
+| ls_up | levels | ff, 125 C, 2.7 V rail | t_up_ns | 1.51 | at most 100 ns | yes |
+| ls_up | levels | ff, res and cap wcs, 125 C | t_up_ns | 1.25 | at most 100 ns | yes |
+| ls_up | levels | ss, res and cap bcs, -40 C | t_up_ns | 1.31 | at most 100 ns | yes |
+| ls_down | levels | ss, -40 C, 2.7 V rail | t_down_ns | 0.93 | at most 100 ns | yes |
+| ls_down | levels | ff, 125 C, 2.7 V rail | t_down_ns | 0.37 | at most 100 ns | yes |
+| ls_down | levels | ff, res and cap wcs, 125 C | t_down_ns | 0.44 | at most 100 ns | yes |
+| ls_down | levels | ss, res and cap bcs, -40 C | t_down_ns | 0.83 | at most 100 ns | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | vfall_v | 2.9992 | 2.975 to 3.025 V | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | vfall_v | 2.9993 | 2.975 to 3.025 V | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | hyst_mv | 53.5 | 30 to 70 mV | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | hyst_mv | 43.2 | 30 to 70 mV | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | residual_lsb | -0.033 | -0.75 to 0.75 | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | residual_lsb | -0.091 | -0.75 to 0.75 | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | vref_load_ua | 0.077 | at most 0.1 uA | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | vref_load_ua | 0.072 | at most 0.1 uA | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | desyncs | 0 | 0 | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | desyncs | 0 | 0 | yes |
+
+Every block works and meets its limit at every crossing, and every run went through.
+The least margin is the delay at mos_ss with res_bcs and cap_bcs (2.888 us, 88 ns above
+the minimum) and at fast_hot on a 2.7 V rail (2.897 us). The figures come from
+`make all && make -f benches/crossings.mk crossings`, run on 2026-12-25 on the
+schematics, which leaves every printed figure in build/crossings/figures.txt.
+
+The code that the search finds at slow_cold was also applied at fast_hot through
+trim_ovr. `signoff sim signoff/monitor.toml trip --corner slow_cold --samples 0` found
+code 16, with a vfall of 2.9996 V. `signoff sim signoff/monitor.toml trip --corner
+fast_hot --samples 0 --at code_ovr=16` then gave a vfall_untrimmed_v, the fall at the
+override code between 90 and 130 us, of 2.9985 V, 1.5 mV below the 3.00 V threshold and
+inside its ±25 mV. The fast_hot search chose code 16 as well, so the trimmed vfall at
+fast_hot is the same 2.9985 V (45.1 mV of hysteresis, residual -0.11 step). Without
+mismatch the search lands on the middle code at both corners, so this run shows only
+the 1.1 mV that the corners move the threshold. Both runs are
+`make -f benches/crossings.mk cold_code_hot`, made on 2026-12-25.
