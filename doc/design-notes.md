@@ -291,41 +291,52 @@ array. A 600-sample Monte Carlo of the divider alone (rhigh mismatch, typical) g
 0.041% against 0.117% for the old units, so 3.7 mV at the rail at 3 sigma, below the
 trim's residual budget of 3.75 mV. The units' capacitance to substrate (about 2 pF in
 all) delays the tap by about 0.15 us on a ramp, which the assertion time can spare.
+
 ## Crossings of the ranges
 
-The signoff corners set the MOS, resistor and capacitor corners, the temperature and
-the supplies together, and the specification's ranges allow other combinations. Each
-block's shortest bench was therefore run once, outside CI, at four crossings. Two are
-the slow_cold and fast_hot corners with the rail at 2.7 V, which signoff sets with
---corner and --at vrail=2.7. The other two put rhigh, rppd and cap_cmim at one extreme
-and the MOS at the other (mos_ff with res_wcs and cap_wcs, mos_ss with res_bcs and
-cap_bcs). They keep the temperature and supplies of their MOS corner (125 C and a 1.32 V
-core supply with mos_ff, -40 C and 1.08 V with mos_ss, a 3.3 V rail in both). Signoff
-cannot set these, so they run as scratch copies of the decks with the kit's sections,
-.temp and .param changed, in plain ngspice. Set to slow_cold, the scratch decks of the block benches give
-exactly signoff's figures.
+Each signoff corner sets the MOS, resistor and capacitor models, the temperature and the
+supplies together, whereas the specification's ranges allow other combinations. The
+shortest bench of each block was therefore run once, outside CI, at four crossings:
 
-The temperature of the passive crossings was chosen from the block benches run at both
-ends. The delay is the figure nearest its limit, and it is nearer at 125 C with mos_ff
-(3.492 against 3.460 us, maximum 3.8 us) and at -40 C with mos_ss (2.888 against
-2.917 us, minimum 2.8 us). With mos_ss the other end is worse for the comparator's
-resolution (166 ns), the mirror's start-up (2.96 us) and the divider (2.9987 V), all
-met, and an extra trip run there gave a vfall of 2.9983 V, 44.0 mV of hysteresis and a
-residual of -0.14 step.
+- slow_cold with the rail at 2.7 V
+- fast_hot with the rail at 2.7 V
+- mos_ff with res_wcs and cap_wcs, at 125 C with a 1.32 V core supply and a 3.3 V rail
+- mos_ss with res_bcs and cap_bcs, at -40 C with a 1.08 V core supply and a 3.3 V rail
+
+The last two are the passive crossings, which put rhigh, rppd and cap_cmim at one
+extreme and the MOS at the other. Signoff sets the first two with `--corner` and
+`--at vrail=2.7`. The passive crossings cannot be set by signoff and are run in plain
+ngspice on scratch copies of the decks, in which the kit's sections, .temp and .param
+are changed. Set to slow_cold, the scratch decks of the block benches give exactly the
+figures of signoff.
+
+The passive crossings keep the temperature of their MOS corner because the delay, the
+figure nearest its limit, comes closest to that limit there. With mos_ff the delay is
+3.492 us at 125 C against 3.460 us at -40 C (maximum 3.8 us), and with mos_ss it is
+2.888 us at -40 C against 2.917 us at 125 C (minimum 2.8 us). With mos_ss, 125 C is the
+worse end for the comparator's resolution (166 ns), the mirror's start-up (2.96 us) and
+the divider's threshold (2.9987 V), and all three are met there. An additional trip run
+at that point gave a vfall of 2.9983 V, 44.0 mV of hysteresis and a residual of
+-0.14 step.
 
 The trip bench holds the rail between 2.90 and 3.10 V whatever vrail is, so the divider
-and the level shifters also go through benches/levels.sp at every crossing. It drives
-the divider's enable through an ls_up, with supply_ok as in the monitor, and an ls_down
-into a logic input. Its vth_ratio_v is the 1.2 V reference over the divider's ratio,
-the threshold that the ratio alone sets, because the trim corrects the comparator and
-not the divider. The 100 ns limit of the shifters is one clock period, a bound of this
-check rather than a row of the specification, and both shifters swung to within 0.003%
-of their supply at every crossing. The comparator bench reads hysteresis at its input,
-so its limit is the hysteresis row times the divider's 0.4. supply_ok has no row, so
-avdd_alive must rise below the 2.7 V end of the rail and dvdd_alive below the
-crossing's core supply. Its deck has no resistor or capacitor, so its passive crossings
-are the slow_cold and fast_hot corners at 3.3 V. The whole monitor was taken through
-the trip bench at the two passive crossings, without mismatch.
+and the level shifters are also run through the levels bench at every crossing. This
+bench drives the divider enable through ls_up, with supply_ok connected as in the
+monitor, and drives a logic input through ls_down. Its vth_ratio_v is the 1.2 V
+reference divided by the divider's ratio. This is the threshold that the ratio alone
+sets, and it is the figure to check because the trim corrects the comparator but not
+the divider. Both shifters swung to within 0.003% of their supply at every crossing.
+The whole monitor was also run through the trip bench at the two passive crossings,
+without mismatch.
+
+The 100 ns bound on the level shifters and the supply_ok bounds (avdd_alive rising
+below 2.7 V, dvdd_alive rising below vdd) are the project's own and not the
+specification's. The 100 ns bound is one clock period. The specification has no row for
+supply_ok, and the bounds are the low end of the rail and the core supply of the
+crossing. The comparator bench reads hysteresis at the comparator input, and its limit
+is the hysteresis row of the specification scaled by the divider ratio of 0.4. Because
+the supply_ok deck contains no resistor or capacitor, its passive crossings are in
+effect the slow_cold and fast_hot corners at 3.3 V.
 
 | Block | Bench | Crossing | Figure | Value | Limit | Met |
 |---|---|---|---|---|---|---|
@@ -392,19 +403,26 @@ the trip bench at the two passive crossings, without mismatch.
 | monitor | trip | ff, res and cap wcs, 125 C | desyncs | 0 | 0 | yes |
 | monitor | trip | ss, res and cap bcs, -40 C | desyncs | 0 | 0 | yes |
 
-Every block works and meets its limit at every crossing, and every run went through.
-The least margin is the delay at mos_ss with res_bcs and cap_bcs (2.888 us, 88 ns above
-the minimum) and at fast_hot on a 2.7 V rail (2.897 us). The figures come from
-`make all && make -f benches/crossings.mk crossings`, run on 2026-12-25 on the
-schematics, which leaves every printed figure in build/crossings/figures.txt.
+All blocks work, and all figures with a limit meet it at the four crossings. No run
+stopped. The smallest margin is on the delay, at mos_ss with res_bcs and cap_bcs
+(2.888 us, 88 ns above the minimum) and at fast_hot on a 2.7 V rail (2.897 us). The
+figures were produced on the schematics on 2026-12-25 by
+`make all && make -f benches/crossings.mk crossings`, which collects every printed
+figure in build/crossings/figures.txt.
+
+The crossings ran on the schematics before the divider's units were split into four
+pieces each and before the dvdd detector of supply_ok became a latch. The supply_ok rows
+and the divider's mismatch are therefore not covered by them.
 
 The code that the search finds at slow_cold was also applied at fast_hot through
-trim_ovr. `signoff sim signoff/monitor.toml trip --corner slow_cold --samples 0` found
-code 16, with a vfall of 2.9996 V. `signoff sim signoff/monitor.toml trip --corner
-fast_hot --samples 0 --at code_ovr=16` then gave a vfall_untrimmed_v, the fall at the
-override code between 90 and 130 us, of 2.9985 V, 1.5 mV below the 3.00 V threshold and
-inside its ±25 mV. The fast_hot search chose code 16 as well, so the trimmed vfall at
-fast_hot is the same 2.9985 V (45.1 mV of hysteresis, residual -0.11 step). Without
-mismatch the search lands on the middle code at both corners, so this run shows only
-the 1.1 mV that the corners move the threshold. Both runs are
-`make -f benches/crossings.mk cold_code_hot`, made on 2026-12-25.
+trim_ovr. At slow_cold, the search in
+`signoff sim signoff/monitor.toml trip --corner slow_cold --samples 0`
+found code 16 with a vfall of 2.9996 V. At fast_hot,
+`signoff sim signoff/monitor.toml trip --corner fast_hot --samples 0 --at code_ovr=16`
+gave a vfall_untrimmed_v of 2.9985 V, which is the fall at the override code between
+90 and 130 us. This is 1.5 mV below the 3.00 V threshold and inside its ±25 mV. The
+fast_hot search also chose code 16, so the trimmed vfall at fast_hot is the same
+2.9985 V, with 45.1 mV of hysteresis and a residual of -0.11 step. Note that without
+mismatch the search lands on the middle code at both corners. The run therefore shows
+only the 1.1 mV by which the corners move the threshold. Both runs are made by
+`make -f benches/crossings.mk cold_code_hot` and were made on 2026-12-25.
