@@ -330,12 +330,12 @@ C {lab_pin.sym} 1820 1770 0 0 {name=l215 lab=trim4_b}
 C {lab_pin.sym} 1780 1800 0 0 {name=l216 lab=trim4}
 C {lab_pin.sym} 1820 1830 0 0 {name=l217 lab=vss}
 C {lab_pin.sym} 1820 1800 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MNU0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MNU0 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 0 {name=l219 lab=k0}
 C {lab_pin.sym} 1980 1800 0 0 {name=l220 lab=cb}
 C {lab_pin.sym} 2020 1830 0 0 {name=l221 lab=vss}
 C {lab_pin.sym} 2020 1800 0 0 {name=l222 lab=vss}
-T {unit sink, about 10 nA} 2030 1845 0 0 0.2 0.2 {}
+T {unit sink, about 10 nA, 8 um2 to halve the midscale step error} 2030 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1800 0 0 {name=MNS0R l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1770 0 0 {name=l223 lab=d1}
 C {lab_pin.sym} 2180 1800 0 0 {name=l224 lab=trim0}
@@ -346,7 +346,7 @@ C {lab_pin.sym} 2420 1770 0 0 {name=l227 lab=o1}
 C {lab_pin.sym} 2380 1800 0 0 {name=l228 lab=trim0_b}
 C {lab_pin.sym} 2420 1830 0 0 {name=l229 lab=k0}
 C {lab_pin.sym} 2420 1800 0 0 {name=l230 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1800 0 0 {name=MNU1 l=4u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1800 0 0 {name=MNU1 l=8u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1770 0 0 {name=l231 lab=k1}
 C {lab_pin.sym} 2580 1800 0 0 {name=l232 lab=cb}
 C {lab_pin.sym} 2620 1830 0 0 {name=l233 lab=vss}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 3020 1770 0 0 {name=l239 lab=o1}
 C {lab_pin.sym} 2980 1800 0 0 {name=l240 lab=trim1_b}
 C {lab_pin.sym} 3020 1830 0 0 {name=l241 lab=k1}
 C {lab_pin.sym} 3020 1800 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1800 0 0 {name=MNU2 l=4u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1800 0 0 {name=MNU2 l=8u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1770 0 0 {name=l243 lab=k2}
 C {lab_pin.sym} 3180 1800 0 0 {name=l244 lab=cb}
 C {lab_pin.sym} 3220 1830 0 0 {name=l245 lab=vss}
@@ -376,7 +376,7 @@ C {lab_pin.sym} 3620 1770 0 0 {name=l251 lab=o1}
 C {lab_pin.sym} 3580 1800 0 0 {name=l252 lab=trim2_b}
 C {lab_pin.sym} 3620 1830 0 0 {name=l253 lab=k2}
 C {lab_pin.sym} 3620 1800 0 0 {name=l254 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 1800 0 0 {name=MNU3 l=4u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 1800 0 0 {name=MNU3 l=8u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1770 0 0 {name=l255 lab=k3}
 C {lab_pin.sym} 3780 1800 0 0 {name=l256 lab=cb}
 C {lab_pin.sym} 3820 1830 0 0 {name=l257 lab=vss}
@@ -391,7 +391,7 @@ C {lab_pin.sym} 4220 1770 0 0 {name=l263 lab=o1}
 C {lab_pin.sym} 4180 1800 0 0 {name=l264 lab=trim3_b}
 C {lab_pin.sym} 4220 1830 0 0 {name=l265 lab=k3}
 C {lab_pin.sym} 4220 1800 0 0 {name=l266 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 1800 0 0 {name=MNU4 l=4u w=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 1800 0 0 {name=MNU4 l=8u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 1770 0 0 {name=l267 lab=k4}
 C {lab_pin.sym} 4380 1800 0 0 {name=l268 lab=cb}
 C {lab_pin.sym} 4420 1830 0 0 {name=l269 lab=vss}
@@ -406,13 +406,13 @@ C {lab_pin.sym} 4820 1770 0 0 {name=l275 lab=o1}
 C {lab_pin.sym} 4780 1800 0 0 {name=l276 lab=trim4_b}
 C {lab_pin.sym} 4820 1830 0 0 {name=l277 lab=k4}
 C {lab_pin.sym} 4820 1800 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 1800 0 0 {name=MNUFIX l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 1800 0 0 {name=MNUFIX l=8u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 1770 0 0 {name=l279 lab=kf}
 C {lab_pin.sym} 4980 1800 0 0 {name=l280 lab=cb}
 C {lab_pin.sym} 5020 1830 0 0 {name=l281 lab=vss}
 C {lab_pin.sym} 5020 1800 0 0 {name=l282 lab=vss}
-T {half unit, on o1 only while cal is high} 5030 1845 0 0 0.2 0.2 {}
-T {The search keeps the last code that reads ok, which leaves the trip up to one step low. One unit taken off o1 after calibration moves the trip up by half a step, so the residual is centred.} 5030 1875 0 0 0.2 0.2 {}
+T {three units, on o1 only while cal is high} 5030 1845 0 0 0.2 0.2 {}
+T {The search keeps the last code that reads ok, which leaves the trip up to one step low, and the trip on a falling ramp lags the static one by about 0.4 mV. Three units taken off o1 after calibration move the trip up by one and a half steps, which centres the residual over the mismatch samples.} 5030 1875 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5200 1800 0 0 {name=MNUFC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 1770 0 0 {name=l503 lab=o1}
 C {lab_pin.sym} 5180 1800 0 0 {name=l504 lab=cal}

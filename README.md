@@ -63,9 +63,9 @@ notes have the details.
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its d_cosim
-library for Icarus Verilog, Icarus Verilog, Yosys with `read_slang`, xschem, Python 3 with
-venv, and `signoff`, the project's sign-off tool. Only a `signoff run` that ends in
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its XSPICE code
+models, Yosys with `read_slang`, xschem, KLayout's Python module (`PYTHON_EXE`), Python 3
+with venv, and `signoff`, the project's sign-off tool. Only a `signoff run` that ends in
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list in `signoff/pending`.
 
