@@ -257,12 +257,32 @@ benches drop the rail to 1.0 and 1.3 V in 20 and 200 ns and hold it 10 us.
 ## Search left a one-sided residual
 
 The search keeps a bit when comp_ok reads high, so it stops at the last code that
-reads high and the trip lies between that code and the next. The residual was always on
-one side, up to one step. The fixed unit on o1 (MNUFIX) now sinks from o1 only while cal
-is high and goes to the dummy load after calibration. That moves the trip by half a
-step, so the residual is centred. The trip bench reads the residual from vfall and the
-divider ratio (tap over avdd on a quiet plateau), not from vref at the crossing, and
-measures the step itself from two falls at codes 16 and 17 through trim_ovr.
+reads high and the trip lies between that code and the next. The trip bench reads the
+residual from vfall and the divider ratio (tap over avdd on a quiet plateau), not from
+vref at the crossing, and measures the step itself from two falls at codes 16 and 17
+through trim_ovr. The project's own row trim_residual holds it within ±0.75 step.
+
+Three causes were found in the trip runs at typical with ten mismatch samples
+(`signoff sim signoff/monitor.toml trip --corner typical --samples 10`):
+
+- The one-sided search leaves up to one step low.
+- On the bench's falling ramp (2 mV/us at the rail) the first stage's output follows
+  with a time constant of about 0.45 us, so the trip is read about 0.4 mV low at the
+  input. A transient of the sample that chose code 15 showed the decision at code 16
+  going the wrong way with about 0.2 mV of overdrive, a further 0.3 to 0.4 mV.
+- The binary DAC's units were 2 um2 each. The midscale step (15 to 16) was 1.94 mV
+  against a 0.98 mV step in one sample, so no search could land within half a step.
+
+| attempt | change | residual over the samples that ran | stops |
+|---|---|---|---|
+| 1 | one fixed unit on o1 during calibration (half a step) | -1.99 to -0.02 step, mean -1.2 (10 samples) | 0 of 11 |
+| 2 | three fixed units (one and a half steps) | -1.05 to +0.82 step, mean +0.09 (7 samples) | 2 of 11 |
+| 3 | three fixed units, DAC units of 8 um2 (1 um by 8 um) | -0.41 to +0.75 step, mean -0.01 (7 samples) | 2 of 11 |
+
+The runs were made on 2026-12-25 (attempt 1 on commit e44d606, attempts 2 and 3 on
+trial copies that became commit 07ee32d). Attempt 3 is the design. The largest
+residual left is the rounding of the one-sided search plus the DAC's remaining step
+error, and the full run's figures are in the results table.
 
 ## Emi bench compared two rail levels
 
