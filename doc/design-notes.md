@@ -277,12 +277,15 @@ Three causes were found in the trip runs at typical with ten mismatch samples
 |---|---|---|---|
 | 1 | one fixed unit on o1 during calibration (half a step) | -1.99 to -0.02 step, mean -1.2 (10 samples) | 0 of 11 |
 | 2 | three fixed units (one and a half steps) | -1.05 to +0.82 step, mean +0.09 (7 samples) | 2 of 11 |
-| 3 | three fixed units, DAC units of 8 um2 (1 um by 8 um) | -0.41 to +0.75 step, mean -0.01 (7 samples) | 2 of 11 |
+| 3 | three fixed units, DAC units of 8 um2 (1 um by 8 um) | -0.41 to +1.05 step, mean +0.12 (8 samples), +0.67 without mismatch | 2 of 11 |
 
 The runs were made on 2026-12-25 (attempt 1 on commit e44d606, attempts 2 and 3 on
-trial copies that became commit 07ee32d). Attempt 3 is the design. The largest
-residual left is the rounding of the one-sided search plus the DAC's remaining step
-error, and the full run's figures are in the results table.
+trial copies that became commit 07ee32d). Attempt 3 is the design. It centres the
+residual, but one sample in eight still lands a step high (+1.05), so trim_residual stays
+on the pending list with that figure. Three fixed units overshoot the bias slightly
+(+0.67 step without mismatch), and the sample that lands high took code 16 where code 15
+reads about zero, so the decision at the midscale step is still the weak one. The
+threshold itself is far inside its ±25 mV at every sample.
 
 ## Emi bench compared two rail levels
 
