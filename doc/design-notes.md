@@ -227,6 +227,37 @@ with its cell names prefixed, so it is the same gates that the kit's cells would
 Every whole-monitor bench prints the count of such lines in its own log, and a row of
 the project's own requires zero.
 
+## Runs that stop at switching events, three attempts
+
+Some whole-monitor runs stop with "timestep too small" where the comparator switches.
+On a step across the switching, Newton diverges at the internal bulk nodes of switch
+and enable devices, the PSP models return non-finite values, and ngspice retries from
+the same NaN iterate at ever smaller steps, because it restores nothing after a failed
+step. No option of stock ngspice restores the last finite solution, so the attempts went
+into the circuit and the benches, as a designer would make them anyway. Each was judged
+on the whole set of runs, never only on the runs that had stopped before.
+
+| attempt | commit | change | runs that stopped |
+|---|---|---|---|
+| before | 92432c4 | the first cut, Icarus cosimulation, no step cap | 3 of 33 trip and 1 of 3 emi runs in one clean-clone CI run |
+| 1 | b2234e4 | ctrl as XSPICE digital primitives, hysteresis current steered to a dummy load, switch tails held low while disabled, NMOS-only calibration switches | the full run was stopped early: all 4 trip runs that had ended had stopped (typical samples 1, 4, 5 and 7, at 7.8 to 107 us) |
+| 2 | 7946524 | bench supplies through 1 Ohm with 100 pF, a smooth sine clock straight into ctrl's bridge, comparator logic gates 1 um long | 9 of 11 trip runs at typical with ten samples |
+| 3 | e97a3c9 | steps held to 5 ns in every whole-monitor bench | trip 5 of 33, release 2 of 13, assert 1 of 3, function 2 of 3, emi 0 of 4, wake 0 of 3, supply 0 of 3 |
+
+Attempt 1 removed every "XSPICE time is behind vtime" line: no run of attempt 3
+printed one. The stops of attempt 3 all lie on a falling crossing of the comparator
+(trip at 66.8, 108.1, 108.9, 162.1 and 163.5 us, release at 12.1 and 65.4 us, assert
+at 84.0 us, function at 62.3 and 72.5 us). Attempt 3's run is
+`signoff run signoff/monitor.toml -j 3` of commit e97a3c9, made on 2026-12-25 with the
+supply bench's time limit lowered to 2 minutes in that copy only.
+
+The stops move with any change of trajectory: the same sample of the same bench
+stopped in one design and ran through in the next, and the two trial copies of the
+residual's attempts each stopped in 2 of 11 trip runs, at other samples. The rows of the
+benches whose runs still stop stand on the pending list with reasons that start with
+"tool:", and every stopped run is repeated by `signoff sim` with the step held to 2 ns
+(`--at tmax=2n`) as its stand-in.
+
 ## Hysteresis switch interrupted its current
 
 MNHSW switched the hysteresis current onto d1 and cut it off otherwise, so kh fell to
