@@ -480,3 +480,11 @@ fast_hot search also chose code 16, so the trimmed vfall at fast_hot is the same
 mismatch the search lands on the middle code at both corners. The run therefore shows
 only the 1.1 mV by which the corners move the threshold. Both runs are made by
 `make -f benches/crossings.mk cold_code_hot` and were made on 2026-12-25.
+
+With mismatch the codes differ. In sample 2 the search at slow_cold found code 19
+(vfall 2.9990 V), and the same sample at fast_hot with code 19 forced through trim_ovr
+fell at 2.9972 V, 2.8 mV below 3.00 V, where its own search had also chosen 19. The runs
+are `signoff sim signoff/monitor.toml trip --corner slow_cold --samples 2` and
+`signoff sim signoff/monitor.toml trip --corner fast_hot --samples 2 --at code_ovr=19`,
+made on 2026-12-25 on commit 07ee32d with the 8 um2 trim units. Sample 1 at slow_cold
+stopped with "timestep too small" at 64.6 us, so it gave no code.
