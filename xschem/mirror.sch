@@ -25,9 +25,19 @@ C {lab_pin.sym} 420 -430 0 0 {name=l5 lab=x}
 C {lab_pin.sym} 380 -400 0 0 {name=l6 lab=en_b}
 C {lab_pin.sym} 420 -370 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 -400 0 0 {name=l8 lab=vss}
-T {loop filter and dominant pole} 780 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C1 model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
-T {20 pF, loop crossover near 0.4 MHz} 820 -420 0 0 0.2 0.2 {}
+T {loop filter and dominant pole} 780 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C1a model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 -400 0 0 {name=C1b model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 -430 0 0 {name=l201 lab=x}
+C {lab_pin.sym} 960 -370 0 0 {name=l202 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1120 -400 0 0 {name=C1c model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 -430 0 0 {name=l203 lab=x}
+C {lab_pin.sym} 1120 -370 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1280 -400 0 0 {name=C1d model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 -430 0 0 {name=l205 lab=x}
+C {lab_pin.sym} 1280 -370 0 0 {name=l206 lab=vss}
+T {20 pF, loop crossover near 0.4 MHz} 820 -460 0 0 0.2 0.2 {}
+T {four units, each inside the kit's largest MIM} 820 -480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -430 0 0 {name=l9 lab=x}
 C {lab_pin.sym} 800 -370 0 0 {name=l10 lab=vss}
 T {mirror input, 20 unit fingers} -20 -280 0 0 0.3 0.3 {}
@@ -112,12 +122,93 @@ C {lab_pin.sym} 20 570 0 0 {name=l53 lab=sense}
 C {lab_pin.sym} -20 600 0 0 {name=l54 lab=g}
 C {lab_pin.sym} 20 630 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=M10 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak pull-up, 0.2 uA, trips near a quarter of the bias} 440 580 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 570 0 0 {name=l57 lab=avdd}
-C {lab_pin.sym} 380 600 0 0 {name=l58 lab=en_b}
-C {lab_pin.sym} 420 630 0 0 {name=l59 lab=sense}
-C {lab_pin.sym} 420 600 0 0 {name=l60 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=M10_1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 0 {name=l207 lab=avdd}
+C {lab_pin.sym} 1580 600 0 0 {name=l208 lab=en_b}
+C {lab_pin.sym} 1620 630 0 0 {name=l209 lab=pu1}
+C {lab_pin.sym} 1620 600 0 0 {name=l210 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 600 0 0 {name=M10_2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 570 0 0 {name=l211 lab=pu1}
+C {lab_pin.sym} 1740 600 0 0 {name=l212 lab=en_b}
+C {lab_pin.sym} 1780 630 0 0 {name=l213 lab=pu2}
+C {lab_pin.sym} 1780 600 0 0 {name=l214 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 600 0 0 {name=M10_3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 570 0 0 {name=l215 lab=pu2}
+C {lab_pin.sym} 1900 600 0 0 {name=l216 lab=en_b}
+C {lab_pin.sym} 1940 630 0 0 {name=l217 lab=pu3}
+C {lab_pin.sym} 1940 600 0 0 {name=l218 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 600 0 0 {name=M10_4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 570 0 0 {name=l219 lab=pu3}
+C {lab_pin.sym} 2060 600 0 0 {name=l220 lab=en_b}
+C {lab_pin.sym} 2100 630 0 0 {name=l221 lab=pu4}
+C {lab_pin.sym} 2100 600 0 0 {name=l222 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 600 0 0 {name=M10_5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 570 0 0 {name=l223 lab=pu4}
+C {lab_pin.sym} 2220 600 0 0 {name=l224 lab=en_b}
+C {lab_pin.sym} 2260 630 0 0 {name=l225 lab=pu5}
+C {lab_pin.sym} 2260 600 0 0 {name=l226 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=M10_6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=l227 lab=pu5}
+C {lab_pin.sym} 2380 600 0 0 {name=l228 lab=en_b}
+C {lab_pin.sym} 2420 630 0 0 {name=l229 lab=pu6}
+C {lab_pin.sym} 2420 600 0 0 {name=l230 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 600 0 0 {name=M10_7 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 570 0 0 {name=l231 lab=pu6}
+C {lab_pin.sym} 2540 600 0 0 {name=l232 lab=en_b}
+C {lab_pin.sym} 2580 630 0 0 {name=l233 lab=pu7}
+C {lab_pin.sym} 2580 600 0 0 {name=l234 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 600 0 0 {name=M10_8 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2740 570 0 0 {name=l235 lab=pu7}
+C {lab_pin.sym} 2700 600 0 0 {name=l236 lab=en_b}
+C {lab_pin.sym} 2740 630 0 0 {name=l237 lab=pu8}
+C {lab_pin.sym} 2740 600 0 0 {name=l238 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 600 0 0 {name=M10_9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 570 0 0 {name=l239 lab=pu8}
+C {lab_pin.sym} 2860 600 0 0 {name=l240 lab=en_b}
+C {lab_pin.sym} 2900 630 0 0 {name=l241 lab=pu9}
+C {lab_pin.sym} 2900 600 0 0 {name=l242 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3040 600 0 0 {name=M10_10 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3060 570 0 0 {name=l243 lab=pu9}
+C {lab_pin.sym} 3020 600 0 0 {name=l244 lab=en_b}
+C {lab_pin.sym} 3060 630 0 0 {name=l245 lab=pu10}
+C {lab_pin.sym} 3060 600 0 0 {name=l246 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 600 0 0 {name=M10_11 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 570 0 0 {name=l247 lab=pu10}
+C {lab_pin.sym} 3180 600 0 0 {name=l248 lab=en_b}
+C {lab_pin.sym} 3220 630 0 0 {name=l249 lab=pu11}
+C {lab_pin.sym} 3220 600 0 0 {name=l250 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 600 0 0 {name=M10_12 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 570 0 0 {name=l251 lab=pu11}
+C {lab_pin.sym} 3340 600 0 0 {name=l252 lab=en_b}
+C {lab_pin.sym} 3380 630 0 0 {name=l253 lab=pu12}
+C {lab_pin.sym} 3380 600 0 0 {name=l254 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3520 600 0 0 {name=M10_13 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3540 570 0 0 {name=l255 lab=pu12}
+C {lab_pin.sym} 3500 600 0 0 {name=l256 lab=en_b}
+C {lab_pin.sym} 3540 630 0 0 {name=l257 lab=pu13}
+C {lab_pin.sym} 3540 600 0 0 {name=l258 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3680 600 0 0 {name=M10_14 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3700 570 0 0 {name=l259 lab=pu13}
+C {lab_pin.sym} 3660 600 0 0 {name=l260 lab=en_b}
+C {lab_pin.sym} 3700 630 0 0 {name=l261 lab=pu14}
+C {lab_pin.sym} 3700 600 0 0 {name=l262 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 600 0 0 {name=M10_15 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3860 570 0 0 {name=l263 lab=pu14}
+C {lab_pin.sym} 3820 600 0 0 {name=l264 lab=en_b}
+C {lab_pin.sym} 3860 630 0 0 {name=l265 lab=pu15}
+C {lab_pin.sym} 3860 600 0 0 {name=l266 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 600 0 0 {name=M10_16 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 570 0 0 {name=l267 lab=pu15}
+C {lab_pin.sym} 3980 600 0 0 {name=l268 lab=en_b}
+C {lab_pin.sym} 4020 630 0 0 {name=l269 lab=pu16}
+C {lab_pin.sym} 4020 600 0 0 {name=l270 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4160 600 0 0 {name=M10_17 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 570 0 0 {name=l271 lab=pu16}
+C {lab_pin.sym} 4140 600 0 0 {name=l272 lab=en_b}
+C {lab_pin.sym} 4180 630 0 0 {name=l273 lab=sense}
+C {lab_pin.sym} 4180 600 0 0 {name=l274 lab=avdd}
+T {weak pull-up, 0.18 uA, trips near a quarter of the bias} 1640 540 0 0 0.2 0.2 {}
+T {seventeen 0.3u x 10u units in series, which keep the current of one 0.15u x 100u device} 1640 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M12 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {sense low while off, so the inverter never floats} 840 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 570 0 0 {name=l61 lab=sense}
