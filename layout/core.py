@@ -1,260 +1,48 @@
 import math
 import os
+import re
 import sys
 
 import pya
 
-# devices: name, kind, w, l, fingers, placement group
-DEVICES = """
-XM1         pmos  2u     0.45u  1   plogic
-XC1         cmim  57.5u  57.5u  1   filter
-XC2         cmim  57.5u  57.5u  1   filter
-XC3         cmim  57.5u  57.5u  1   filter
-XC4         cmim  57.5u  57.5u  1   filter
-XM2         nmos  20u    8u     20  mirror
-XM3         nmos  4u     1u     2   loads
-XM4         pmos  1u     0.45u  1   plogic
-XM5         nmos  2u     8u     2   mirror
-XM6         nmos  2u     8u     2   mirror
-XM7         nmos  1u     8u     1   mirror
-XM8         nmos  0.5u   0.45u  1   nlogic
-XM9         nmos  2u     8u     2   mirror
-XM10        pmos  0.15u  100u   1   long_p
-XM11        pmos  0.5u   0.45u  1   plogic
-XM12        nmos  0.5u   0.45u  1   nlogic
-XM13        pmos  1u     0.45u  1   plogic
-XM14        nmos  0.5u   0.45u  1   nlogic
-XM15        pmos  1u     0.45u  1   plogic
-XM16        pmos  4u     2u     1   sources
-XM17        pmos  1u     0.45u  1   plogic
-XM18        nmos  0.5u   0.45u  1   nlogic
-XMPREF      pmos  2u     4u     1   sources
-XMPIB       pmos  2u     0.45u  1   plogic
-XMPOFF      pmos  0.5u   0.45u  1   plogic
-XMNIBOFF    nmos  0.5u   0.45u  1   nlogic
-XMPEN       pmos  1u     0.45u  1   plogic
-XMNEN       nmos  0.5u   0.45u  1   nlogic
-XMPTAIL     pmos  8u     4u     4   sources
-XMPINR      pmos  16u    2u     1   pair
-XMPINT      pmos  16u    2u     1   pair
-XMNLDR      nmos  1u     8u     1   loads
-XMNLDT      nmos  1u     8u     1   loads
-XMNDIOR     nmos  0.3u   40u    1   diodes
-XMNDIOT     nmos  0.3u   40u    1   diodes
-XMNEQ       nmos  0.5u   0.45u  1   switches
-XMNOFF1     nmos  0.5u   0.45u  1   switches
-XMNOFF2     nmos  0.5u   0.45u  1   switches
-XMPCALB     pmos  1u     0.45u  1   plogic
-XMNCALB     nmos  0.5u   0.45u  1   nlogic
-XMNTAP      nmos  1u     0.45u  1   nlogic
-XMPTAP      pmos  1u     0.45u  1   plogic
-XMNCAL      nmos  1u     0.45u  1   nlogic
-XMPCAL      pmos  1u     0.45u  1   plogic
-XMPLD2      pmos  4u     4u     2   sources
-XMNCS2      nmos  1u     8u     1   loads
-XMNCS2D     nmos  0.3u   40u    1   diodes
-XMNU2ND     nmos  8u     4u     16  sink
-XMNOFF3     nmos  0.5u   0.45u  1   nlogic
-XMPOUT      pmos  1u     0.45u  1   plogic
-XMNOUT      nmos  0.5u   0.45u  1   nlogic
-XMPOKa      pmos  2u     0.45u  1   plogic
-XMPOKb      pmos  2u     0.45u  1   plogic
-XMNOKa      nmos  0.5u   0.45u  1   nlogic
-XMNOKb      nmos  0.5u   0.45u  1   nlogic
-XMPSTEP     pmos  1u     4u     1   sources
-XR1         rppd  0.5u   138u   1   res
-XMNSTEP     nmos  1u     8u     1   loads
-XMNOFF4     nmos  0.5u   0.45u  1   nlogic
-XMPRTAIL    pmos  4u     4u     2   sources
-XMPRA       pmos  8u     2u     1   replica
-XMPRB       pmos  8u     2u     1   replica
-XMNRA       nmos  1u     8u     1   loads
-XMNRB       nmos  1u     8u     1   loads
-XMNSTEPREF  nmos  18u    4u     36  sink
-XMNOFF5     nmos  0.5u   0.45u  1   nlogic
-XMNOFF6     nmos  0.5u   0.45u  1   nlogic
-XMPT0       pmos  1u     0.45u  1   plogic
-XMNT0       nmos  0.5u   0.45u  1   nlogic
-XMPT1       pmos  1u     0.45u  1   plogic
-XMNT1       nmos  0.5u   0.45u  1   nlogic
-XMPT2       pmos  1u     0.45u  1   plogic
-XMNT2       nmos  0.5u   0.45u  1   nlogic
-XMPT3       pmos  1u     0.45u  1   plogic
-XMNT3       nmos  0.5u   0.45u  1   nlogic
-XMPT4       pmos  1u     0.45u  1   plogic
-XMNT4       nmos  0.5u   0.45u  1   nlogic
-XMNU0       nmos  0.5u   4u     1   dac
-XMNS0R      nmos  0.5u   0.45u  1   switches
-XMNS0T      nmos  0.5u   0.45u  1   switches
-XMNU1       nmos  1u     4u     2   dac
-XMNS1R      nmos  0.5u   0.45u  1   switches
-XMNS1T      nmos  0.5u   0.45u  1   switches
-XMNU2       nmos  2u     4u     4   dac
-XMNS2R      nmos  0.5u   0.45u  1   switches
-XMNS2T      nmos  0.5u   0.45u  1   switches
-XMNU3       nmos  4u     4u     8   dac
-XMNS3R      nmos  0.5u   0.45u  1   switches
-XMNS3T      nmos  0.5u   0.45u  1   switches
-XMNU4       nmos  8u     4u     16  dac
-XMNS4R      nmos  0.5u   0.45u  1   switches
-XMNS4T      nmos  0.5u   0.45u  1   switches
-XMNUFIX     nmos  0.5u   4u     1   dac
-XMNHYS      nmos  17u    4u     34  sink
-XMNHSW      nmos  0.5u   0.45u  1   switches
-XMPHAa      pmos  1u     0.45u  1   plogic
-XMPHAb      pmos  1u     0.45u  1   plogic
-XMNHAa      nmos  1u     0.45u  1   nlogic
-XMNHAb      nmos  1u     0.45u  1   nlogic
-XMPHBa      pmos  1u     0.45u  1   plogic
-XMPHBb      pmos  1u     0.45u  1   plogic
-XMNHBa      nmos  1u     0.45u  1   nlogic
-XMNHBb      nmos  1u     0.45u  1   nlogic
-XMPHON      pmos  1u     0.45u  1   plogic
-XMNHON      nmos  0.5u   0.45u  1   nlogic
-XMPMON      pmos  8u     4u     4   sources
-XMPMSW      pmos  2u     0.45u  1   plogic
-XMPMOFF     pmos  0.5u   0.45u  1   plogic
-XMPMONB     pmos  1u     0.45u  1   plogic
-XMNMONB     nmos  0.5u   0.45u  1   nlogic
-XMPBTAIL    pmos  1u     4u     1   sources
-XMPBIN      pmos  0.3u   4u     1   bias_in
-XMNBD       nmos  1u     8u     1   loads
-XMNBM       nmos  1u     8u     1   loads
-XMPBHALF    pmos  0.4u   4u     1   sources
-XMPBPU      pmos  0.3u   100u   1   long_p
-XMNOFF7     nmos  0.5u   0.45u  1   nlogic
-XMPBOKa     pmos  2u     0.45u  1   plogic
-XMPBOKb     pmos  2u     0.45u  1   plogic
-XMNBOKa     nmos  0.5u   0.45u  1   nlogic
-XMNBOKb     nmos  0.5u   0.45u  1   nlogic
-"""
+SCHEMATIC = "build/core/core.spice"
 
-# nets: every terminal but the bulk, which the group's well or the substrate sets
-NETS = {
-    "x": "XM1.d XC1.p XC2.p XC3.p XC4.p XM2.d XM3.g XM16.d",
-    "en_b_mirror": "XM1.g XM4.g XM8.g XM11.g XM12.g XM15.g XM17.d XM18.d",
-    "iref": "XM1.s",
-    "vss": (
-        "XC1.m XC2.m XC3.m XC4.m XM2.s XM5.s XM6.s XM7.s XM8.s XM9.s XM10.g XM12.s XM14.s XM18.s XMNIBOFF.s XMNEN.s "
-        "XMNLDR.s XMNLDT.s XMNDIOR.s XMNDIOT.s XMNOFF1.s XMNOFF2.s XMNCALB.s XMNCS2.s XMNCS2D.s "
-        "XMNU2ND.s XMNOFF3.s XMNOUT.s XMNOKa.s XMNOKb.s XMNSTEP.s XMNOFF4.s XMNRA.s XMNRB.s "
-        "XMNSTEPREF.s XMNOFF5.s XMNOFF6.s XMNT0.s XMNT1.s XMNT2.s XMNT3.s XMNT4.s XMNU0.s XMNU1.s "
-        "XMNU2.s XMNU3.s XMNU4.s XMNUFIX.s XMNHYS.s XMNHAb.s XMNHBb.s XMNHON.s XMNMONB.s XMNBD.s "
-        "XMNBM.s XMNOFF7.s XMNBOKa.s XMNBOKb.s"
-    ),
-    "nb": "XM2.g XM3.s XM5.d XM5.g XM6.g XM7.g XM8.d XM9.g",
-    "fd": "XM3.d XM4.d",
-    "avdd": (
-        "XM4.s XM11.s XM13.s XM15.s XM17.s XMPREF.s XMPOFF.s XMPEN.s XMPTAIL.s XMPCALB.s XMPLD2.s "
-        "XMPOUT.s XMPOKa.s XMPSTEP.s XMPRTAIL.s XMPT0.s XMPT1.s XMPT2.s XMPT3.s XMPT4.s XMPHAa.s "
-        "XMPHAb.s XMPHBa.s XMPHBb.s XMPHON.s XMPMON.s XMPMOFF.s XMPMONB.s XMPBTAIL.s XMPBHALF.s "
-        "XMPBPU.s XMPBOKa.s"
-    ),
-    "ib_cmp": "XM6.d XMPIB.d XMNIBOFF.d",
-    "ib_dly": "XM7.d",
-    "sense": "XM9.d XM10.d XM12.d XM13.g XM14.g",
-    "pu": "XM10.s XM11.d",
-    "kick_n": "XM13.d XM14.d XM16.g",
-    "ke": "XM15.d XM16.s",
-    "en": "XM17.g XM18.g XMPOFF.g XMPEN.g XMNEN.g",
-    "pb": (
-        "XMPREF.d XMPREF.g XMPIB.s XMPOFF.d XMPTAIL.g XMPLD2.g XMPSTEP.g XMPRTAIL.g XMPMON.g "
-        "XMPBTAIL.g XMPBHALF.g"
-    ),
-    "en_b": (
-        "XMPIB.g XMNIBOFF.g XMPEN.d XMNEN.d XMNOFF1.g XMNOFF2.g XMNOFF3.g XMPOKb.g XMNOKb.g "
-        "XMNOFF4.g XMNOFF5.g XMNOFF6.g XMNOFF7.g XMPBOKb.g XMNBOKb.g"
-    ),
-    "tail": "XMPTAIL.d XMPINR.s XMPINT.s",
-    "d1": (
-        "XMPINR.d XMNLDR.d XMNLDR.g XMNLDT.g XMNDIOR.d XMNDIOR.g XMNEQ.d XMNOFF1.d XMNS0R.d XMNS1R.d "
-        "XMNS2R.d XMNS3R.d XMNS4R.d XMNHSW.d"
-    ),
-    "vref": "XMPINR.g XMNCAL.d XMPCAL.d XMPBIN.g XMPBPU.g",
-    "o1": (
-        "XMPINT.d XMNLDT.d XMNDIOT.d XMNDIOT.g XMNEQ.s XMNOFF2.d XMNCS2.g XMNCS2D.g XMNS0T.d "
-        "XMNS1T.d XMNS2T.d XMNS3T.d XMNS4T.d XMNUFIX.d"
-    ),
-    "gp": "XMPINT.g XMNTAP.s XMPTAP.s XMNCAL.s XMPCAL.s",
-    "eq": "XMNEQ.g",
-    "cal_b": "XMPCALB.d XMNCALB.d XMNTAP.g XMPCAL.g",
-    "cal": "XMPCALB.g XMNCALB.g XMPTAP.g XMNCAL.g",
-    "tap": "XMNTAP.d XMPTAP.d",
-    "out2": "XMPLD2.d XMNCS2.d XMNCS2D.d XMNU2ND.d XMNOFF3.d XMPOUT.g XMNOUT.g",
-    "cb": (
-        "XMNU2ND.g XMPRB.d XMNRB.d XMNSTEPREF.d XMNSTEPREF.g XMNOFF6.d XMNU0.g XMNU1.g XMNU2.g "
-        "XMNU3.g XMNU4.g XMNUFIX.g XMNHYS.g"
-    ),
-    "out2_b": "XMPOUT.d XMNOUT.d XMPOKa.g XMNOKa.g",
-    "ok_x": "XMPOKa.d XMPOKb.s",
-    "comp_ok": "XMPOKb.d XMNOKa.d XMNOKb.d XMPHAa.g XMNHAa.g",
-    "ra": "XMPSTEP.d XR1.p XMPRA.g",
-    "rb": "XR1.m XMNSTEP.d XMNSTEP.g XMNOFF4.d XMPRB.g",
-    "rt": "XMPRTAIL.d XMPRA.s XMPRB.s",
-    "ca": "XMPRA.d XMNRA.d XMNRA.g XMNRB.g XMNOFF5.d",
-    "trim0_b": "XMPT0.d XMNT0.d XMNS0T.g",
-    "trim0": "XMPT0.g XMNT0.g XMNS0R.g",
-    "trim1_b": "XMPT1.d XMNT1.d XMNS1T.g",
-    "trim1": "XMPT1.g XMNT1.g XMNS1R.g",
-    "trim2_b": "XMPT2.d XMNT2.d XMNS2T.g",
-    "trim2": "XMPT2.g XMNT2.g XMNS2R.g",
-    "trim3_b": "XMPT3.d XMNT3.d XMNS3T.g",
-    "trim3": "XMPT3.g XMNT3.g XMNS3R.g",
-    "trim4_b": "XMPT4.d XMNT4.d XMNS4T.g",
-    "trim4": "XMPT4.g XMNT4.g XMNS4R.g",
-    "k0": "XMNU0.d XMNS0R.s XMNS0T.s",
-    "k1": "XMNU1.d XMNS1R.s XMNS1T.s",
-    "k2": "XMNU2.d XMNS2R.s XMNS2T.s",
-    "k3": "XMNU3.d XMNS3R.s XMNS3T.s",
-    "k4": "XMNU4.d XMNS4R.s XMNS4T.s",
-    "kh": "XMNHYS.d XMNHSW.s",
-    "hon": "XMNHSW.g XMPHON.d XMNHON.d",
-    "hg": "XMPHAa.d XMPHAb.d XMNHAa.d XMPHBb.g XMNHBb.g",
-    "rel": "XMPHAb.g XMNHAb.g",
-    "ha_x": "XMNHAa.s XMNHAb.d",
-    "hon_b": "XMPHBa.d XMPHBb.d XMNHBa.d XMPHON.g XMNHON.g",
-    "hyst_en": "XMPHBa.g XMNHBa.g",
-    "hb_x": "XMNHBa.s XMNHBb.d",
-    "km": "XMPMON.d XMPMSW.s XMPMOFF.d",
-    "imon": "XMPMSW.d",
-    "imon_en_b": "XMPMSW.g XMPMONB.d XMNMONB.d",
-    "imon_en": "XMPMOFF.g XMPMONB.g XMNMONB.g",
-    "bt": "XMPBTAIL.d XMPBIN.s",
-    "bd": "XMPBIN.d XMNBD.d XMNBD.g XMNBM.g XMNOFF7.d",
-    "y": "XMNBM.d XMPBHALF.d XMPBPU.d XMPBOKa.g XMNBOKa.g",
-    "bok_x": "XMPBOKa.d XMPBOKb.s",
-    "bias_ok": "XMPBOKb.d XMNBOKa.d XMNBOKb.d",
-}
-
-# first-stage outputs and the mirror gate, kept a free track away from other wires
-QUIET = {"d1", "o1", "nb"}
-
-PORTS = ("iref tap vref hyst_en rel cal eq trim4 trim3 trim2 trim1 trim0 imon_en en ib_dly "
-         "comp_ok bias_ok imon avdd vss").split()
-
-# placement: group, row (bottom first), well net of a PMOS group, order of units
-# A device named n times in an order is split into n equal units, and "-" is a dummy gate.
+# placement: group, row (bottom first), units in order
+# A device named n times is split into n equal units, and "-" is a dummy gate.
+# Names are block.device, block being the core's instance without its x.
+MIRROR_ORDER = ("M2 M2 M2 M5 M2 M2 M6 M2 M2 M9 M2 M2 M2 M7 "
+                "M2 M2 M2 M9 M2 M2 M6 M2 M2 M5 M2 M2 M2").split()
 GROUPS = [
-    ("filter", 0, "", ""),
-    ("nlogic", 0, "", ""),
-    ("plogic", 0, "avdd", ""),
-    ("sources", 1, "avdd", ""),
-    ("pair", 1, "tail", "- XMPINR XMPINT XMPINT XMPINR -"),
-    ("replica", 1, "rt", "- XMPRA XMPRB XMPRB XMPRA -"),
-    ("bias_in", 1, "bt", ""),
-    ("res", 2, "", ""),
-    ("loads", 3, "", ""),
-    ("diodes", 4, "", ""),
-    ("dac", 5, "", "- XMNU4 XMNU3 XMNU2 XMNU1 XMNU0 XMNUFIX XMNU1 XMNU2 XMNU3 XMNU4 -"),
-    ("switches", 5, "", ""),
-    ("sink", 6, "", "- XMNSTEPREF XMNHYS XMNU2ND -"),
-    ("sink", 7, "", "- XMNU2ND XMNHYS XMNSTEPREF -"),
-    ("mirror", 8, "", "- " + " ".join(
-        "XM2 XM2 XM2 XM5 XM2 XM2 XM6 XM2 XM2 XM9 XM2 XM2 XM2".split()
-        + ["XM7"]
-        + "XM2 XM2 XM2 XM9 XM2 XM2 XM6 XM2 XM2 XM5 XM2 XM2 XM2".split()) + " -"),
-    ("long_p", 9, "avdd", ""),
+    ("filter", 0, "mirror: C1a C1b C1c C1d"),
+    ("nlogic", 0, "mirror: M19 M8 M12 M14 M18 M20 cmp: MNIBOFF MNEN MNCALB MNTAP MNCAL MNOFF3 MNOUT "
+                  "MNOKa MNOKb MNOKc MNOFF4 MNOFF5 MNOFF6 MNOFF7 MNT0 MNT1 MNT2 MNT3 MNT4 MNHAa MNHAb "
+                  "MNHBa MNHBb MNHON MNMONB MNBOKa MNBOKb MNTOFF MNRTOFF MNBTOFF MNGEN MNLOW"),
+    ("plogic", 1, "mirror: M1 M21 M13 M17 cmp: MPIB MPOFF MPEN MPCALB MPOUT MPOKa MPOKb MPOKc MPT0 "
+                  "MPT1 MPT2 MPT3 MPT4 MPHAa MPHAb MPHBa MPHBb MPHON MPMSW MPMOFF MPMONB MPBOKa "
+                  "MPBOKb MPGOOD MPLOW"),
+    ("sources", 2, "mirror: M16 cmp: MPREF MPTAIL MPLD2 MPSTEP MPRTAIL MPMON MPBTAIL MPBHALF"),
+    ("pair", 2, "cmp: - MPINR MPINT MPINT MPINR -"),
+    ("replica", 2, "cmp: - MPRA MPRB MPRB MPRA -"),
+    ("bias_in", 2, "cmp: MPBIN"),
+    ("res", 3, "mirror: R1 cmp: R1"),
+    ("gate_filter", 3, "mirror: C2"),
+    ("loads", 4, "mirror: M3 M22 cmp: MNLDR MNLDT MNCS2 MNHDUM MNSTEP MNRA MNRB MNBD MNBM"),
+    ("long_n", 5, "cmp: MNDIOR MNDIOT MNCS2D MNGOOD"),
+    ("timer", 5, "mirror: C3"),
+    ("dac", 6, "cmp: - MNU4 MNU3 MNU2 MNU1 MNU0 MNUFIX MNU1 MNU2 MNU3 MNU4 -"),
+    ("switches", 6, "cmp: MNEQ MNOFF1 MNOFF2 MNS0R MNS0T MNS1R MNS1T MNS2R MNS2T MNS3R MNS3T MNS4R "
+                    "MNS4T MNUFC MNUFD MNHSW MNHSD"),
+    ("sink", 7, "cmp: - MNSTEPREF MNHYS MNU2ND -"),
+    ("sink", 8, "cmp: - MNU2ND MNHYS MNSTEPREF -"),
+    ("mirror", 9, "mirror: - " + " ".join(MIRROR_ORDER) + " -"),
+    ("long_p", 10, "mirror: " + " ".join(f"M10_{k}" for k in range(1, 18)) + " cmp: MPBPU"),
 ]
+
+# first-stage outputs and the mirror gates, kept a free track away from other wires
+QUIET = {"cmp.d1", "cmp.o1", "nb", "mirror.gf"}
+
+MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd", "rhigh": "rhigh"}
+ROLES = {"nmos": "dgsb", "pmos": "dgsb", "cmim": "pm", "rppd": "pmb", "rhigh": "pmb"}
 
 LIBRARY = "SG13_dev"
 CELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "rppd": "rppd", "rhigh": "rhigh", "cmim": "cmim"}
@@ -323,7 +111,7 @@ class Unit:
         if self.kind in ("nmos", "pmos"):
             params["ng"] = str(ng)
         if self.kind in ("rppd", "rhigh"):
-            params["b"] = "0"
+            params["b"] = str(device["bends"])
         self.cell = layout.create_cell(CELLS[self.kind], LIBRARY, params)
         self.trans = pya.DTrans()
         if self.kind in ("rppd", "rhigh"):
@@ -343,48 +131,75 @@ class Unit:
         self.height = body.height()
 
 
-def read_tables():
+def read_subcircuits(path):
+    text = re.sub(r"\n\+", " ", open(path).read())
+    subcircuits = {}
+    body = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            body = subcircuits[words[1]] = {"ports": words[2:], "items": []}
+        elif words[0].lower() == ".ends":
+            body = None
+        elif body is not None and words[0][0] in "XxRrCcMm":
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            body["items"].append((words[0], nodes[:-1], nodes[-1], params))
+    return subcircuits
+
+
+def read_tables(path=SCHEMATIC):
+    """Devices of the flattened core, each terminal's net, and the core's ports."""
+    subcircuits = read_subcircuits(path)
+    core = subcircuits["core"]
     devices = {}
-    for line in DEVICES.strip().splitlines():
-        name, kind, w, l, ng, group = line.split()
-        devices[name] = {"name": name, "kind": kind, "w": parse_value(w), "l": parse_value(l),
-                         "ng": int(ng), "group": group}
     terminals = {}
-    for net, text in NETS.items():
-        for item in text.split():
-            device, role = item.split(".")
-            if device not in devices:
-                raise SystemExit(f"net {net}: no device {device}")
-            if (device, role) in terminals:
-                raise SystemExit(f"{item} is on {terminals[(device, role)]} and {net}")
-            terminals[(device, role)] = net
-    for name, device in devices.items():
-        roles = "dgs" if device["kind"] in ("nmos", "pmos") else "pm"
-        for role in roles:
-            if (name, role) not in terminals:
-                raise SystemExit(f"{name}.{role} is on no net")
-    return devices, terminals
+    for instance, nodes, block, _ in core["items"]:
+        prefix = instance[1:].lower()
+        mapping = dict(zip(subcircuits[block]["ports"], nodes))
+        for name, pins, model, params in subcircuits[block]["items"]:
+            kind = MODELS[model]
+            full = f"{prefix}.{name[1:]}"
+            devices[full] = {"name": full, "kind": kind, "w": parse_value(params["w"]),
+                             "l": parse_value(params["l"]), "ng": int(params.get("ng", 1)),
+                             "bends": int(params.get("b", 0))}
+            for role, pin in zip(ROLES[kind], pins):
+                terminals[(full, role)] = mapping.get(pin, f"{prefix}.{pin}")
+    return devices, terminals, core["ports"]
 
 
-def expand(devices):
+def expand(devices, terminals):
     """Rows of (group, well, names in order), and the number of parts of each device."""
     rows = {}
     placed = {}
-    for group, row, well, order in GROUPS:
-        names = order.split() if order else [n for n, d in devices.items() if d["group"] == group]
+    for group, row, order in GROUPS:
+        names = []
+        for word in order.split():
+            if word.endswith(":"):
+                block = word[:-1]
+            else:
+                names.append(word if word == "-" else f"{block}.{word}")
         for name in names:
             if name != "-":
-                if devices[name]["group"] != group:
-                    raise SystemExit(f"{name} is placed outside its group {devices[name]['group']}")
+                if name not in devices:
+                    raise SystemExit(f"{name} is not in the schematic")
                 placed[name] = placed.get(name, 0) + 1
+        bulks = {terminals[(n, "b")] for n in names if n != "-" and devices[n]["kind"] == "pmos"}
+        if len(bulks) > 1:
+            raise SystemExit(f"{group}: wells {' '.join(sorted(bulks))} in one group")
+        well = bulks.pop() if bulks else ""
         rows.setdefault(row, []).append((group, well, names))
     missing = set(devices) - set(placed)
     if missing:
         raise SystemExit(f"not placed: {' '.join(sorted(missing))}")
-    for name, count in placed.items():
-        ng = devices[name]["ng"]
-        if count > 1 and ng % count and ng != 1:
-            raise SystemExit(f"{name}: {ng} fingers do not split into {count} units")
+    for name, device in devices.items():
+        if device["kind"] == "nmos" and terminals[(name, "b")] != "vss":
+            raise SystemExit(f"{name}: bulk off vss")
+        count = placed[name]
+        if count > 1 and device["ng"] % count and device["ng"] != 1:
+            raise SystemExit(f"{name}: {device['ng']} fingers do not split into {count} units")
     return [rows[k] for k in sorted(rows)], placed
 
 
@@ -418,8 +233,8 @@ def stack(nets):
 
 def build(path):
     load_library()
-    devices, terminals = read_tables()
-    rows, split = expand(devices)
+    devices, terminals, ports = read_tables()
+    rows, split = expand(devices, terminals)
 
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -537,7 +352,7 @@ def build(path):
 
     # tracks and trunks
     channels = [c for d in row_data for c in (d["down"], d["up"])]
-    draw_wires(draw, channels, m4_blocked)
+    draw_wires(draw, channels, m4_blocked, ports)
 
     layout.write(path)
     return layout
@@ -624,11 +439,17 @@ def draw_row(draw, top, data, terminals, x0):
             top.insert(pya.DCellInstArray(unit.cell.cell_index(), pya.DTrans(offset) * unit.trans))
             name = unit.device["name"]
             if unit.kind in ("rppd", "rhigh"):
-                for role, end in zip(("p", "m"), unit.shapes["metal1"]):
-                    c = end.center() + offset
+                ends = [end.center() + offset for end in unit.shapes["metal1"]]
+                for role, c in zip(("p", "m"), ends):
                     draw.via("via1", c.x, c.y)
                     draw.box("metal1", c.x - 0.15, c.y - 0.2, c.x + 0.15, c.y + 0.2)
-                    down.add(terminals[(name, role)], c.x, c.y)
+                    x = c.x
+
+                    # a bent resistor's far end jogs aside, clear of the near end's stub
+                    if any(abs(e.x - c.x) < 1.0 and e.y < c.y for e in ends):
+                        x = c.x - 1.0
+                        draw.box("metal2", x - WIRE / 2, c.y - WIRE / 2, c.x + WIRE / 2, c.y + WIRE / 2)
+                    down.add(terminals[(name, role)], x, c.y)
                 continue
 
             # gate bar with one contact
@@ -653,7 +474,7 @@ def draw_row(draw, top, data, terminals, x0):
                 down.add(terminals[(name, "s" if i % 2 == 0 else "d")], xs, y0 - 0.55)
 
 
-def draw_wires(draw, channels, m4_blocked):
+def draw_wires(draw, channels, m4_blocked, ports):
     # metal 2 stubs from the pads, metal 3 tracks
     spans = {}
     for channel in channels:
@@ -703,11 +524,11 @@ def draw_wires(draw, channels, m4_blocked):
             if x1 - x0 < 1.0:
                 x1 = x0 + 1.0
             draw.box("metal3", x0, yt - WIRE / 2, x1, yt + WIRE / 2)
-            if net in PORTS and net not in labelled:
+            if net in ports and net not in labelled:
                 labelled.add(net)
                 draw.box("metal3_pin", x0, yt - WIRE / 2, x0 + 1.0, yt + WIRE / 2)
                 draw.text("metal3_text", net, x0 + 0.5, yt)
-    missing = set(PORTS) - labelled
+    missing = set(ports) - labelled
     if missing:
         raise SystemExit(f"ports with no track: {' '.join(sorted(missing))}")
 
