@@ -12,34 +12,40 @@ SCHEMATIC = "build/core/core.spice"
 # Names are block.device, block being the core's instance without its x.
 MIRROR_ORDER = ("M2 M2 M2 M5 M2 M2 M6 M2 M2 M9 M2 M2 M2 M7 "
                 "M2 M2 M2 M9 M2 M2 M6 M2 M2 M5 M2 M2 M2").split()
+
+# The second stage and its output inverter sit together in row 6, so that out2 stays short:
+# spread over the matched rows, it carried 85 fF of wiring, which lagged the trip on the trip
+# bench's 2 mV/us rail ramps by about 1 us.
 GROUPS = [
     ("filter", 0, "mirror: C1a C1b C1c C1d"),
-    ("nlogic", 0, "mirror: M19 M8 M12 M14 M18 M20 cmp: MNIBOFF MNEN MNCALB MNTAP MNCAL MNOFF3 MNOUT "
+    ("nlogic", 0, "mirror: M19 M8 M12 M14 M18 M20 cmp: MNIBOFF MNEN MNCALB MNTAP MNCAL "
                   "MNOKa MNOKb MNOKc MNOFF4 MNOFF5 MNOFF6 MNOFF7 MNT0 MNT1 MNT2 MNT3 MNT4 MNHAa MNHAb "
                   "MNHBa MNHBb MNHON MNMONB MNBOKa MNBOKb MNTOFF MNRTOFF MNBTOFF MNGEN MNLOW"),
-    ("plogic", 1, "mirror: M1 M21 M13 M17 cmp: MPIB MPOFF MPEN MPCALB MPOUT MPOKa MPOKb MPOKc MPT0 "
+    ("plogic", 1, "mirror: M1 M21 M13 M17 cmp: MPIB MPOFF MPEN MPCALB MPOKa MPOKb MPOKc MPT0 "
                   "MPT1 MPT2 MPT3 MPT4 MPHAa MPHAb MPHBa MPHBb MPHON MPMSW MPMOFF MPMONB MPBOKa "
                   "MPBOKb MPGOOD MPLOW"),
-    ("sources", 2, "mirror: M16 cmp: MPREF MPTAIL MPLD2 MPSTEP MPRTAIL MPMON MPBTAIL MPBHALF"),
+    ("sources", 2, "mirror: M16 cmp: MPREF MPTAIL MPSTEP MPRTAIL MPMON MPBTAIL MPBHALF"),
     ("pair", 2, "cmp: - MPINR MPINT MPINT MPINR -"),
     ("replica", 2, "cmp: - MPRA MPRB MPRB MPRA -"),
     ("bias_in", 2, "cmp: MPBIN"),
     ("res", 3, "mirror: R1 cmp: R1"),
-    ("gate_filter", 3, "mirror: C2"),
-    ("loads", 4, "mirror: M3 M22 cmp: MNLDR MNLDT MNCS2 MNHDUM MNSTEP MNRA MNRB MNBD MNBM"),
-    ("long_n", 5, "cmp: MNDIOR MNDIOT MNCS2D MNGOOD"),
-    ("timer", 5, "mirror: C3"),
+    ("gate_filter", 5, "mirror: C2"),
+    ("loads", 4, "mirror: M3 M22 cmp: MNLDR MNLDT MNHDUM MNSTEP MNRA MNRB MNBD MNBM"),
+    ("long_n", 5, "cmp: MNDIOR MNDIOT MNGOOD"),
+    ("timer", 7, "mirror: C3"),
     ("dac", 6, "cmp: - MNU4 MNU3 MNU2 MNU1 MNU0 MNUFIX MNU1 MNU2 MNU3 MNU4 -"),
     ("switches", 6, "cmp: MNEQ MNOFF1 MNOFF2 MNS0R MNS0T MNS1R MNS1T MNS2R MNS2T MNS3R MNS3T MNS4R "
                     "MNS4T MNUFC MNUFD MNHSW MNHSD"),
-    ("sink", 7, "cmp: - MNSTEPREF MNHYS MNU2ND -"),
-    ("sink", 8, "cmp: - MNU2ND MNHYS MNSTEPREF -"),
+    ("second_n", 6, "cmp: MNCS2 MNCS2D MNOUT MNOFF3 MNU2ND"),
+    ("second_p", 6, "cmp: MPLD2 MPOUT"),
+    ("sink", 7, "cmp: - MNSTEPREF MNHYS -"),
+    ("sink", 8, "cmp: - MNHYS MNSTEPREF -"),
     ("mirror", 9, "mirror: - " + " ".join(MIRROR_ORDER) + " -"),
     ("long_p", 10, "mirror: " + " ".join(f"M10_{k}" for k in range(1, 18)) + " cmp: MPBPU"),
 ]
 
-# first-stage outputs and the mirror gates, kept a free track away from other wires
-QUIET = {"cmp.d1", "cmp.o1", "nb", "mirror.gf"}
+# first-stage and second-stage outputs and the mirror gates, kept a free track away from other wires
+QUIET = {"cmp.d1", "cmp.o1", "cmp.out2", "nb", "mirror.gf"}
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd", "rhigh": "rhigh"}
 ROLES = {"nmos": "dgsb", "pmos": "dgsb", "cmim": "pm", "rppd": "pmb", "rhigh": "pmb"}
