@@ -46,6 +46,7 @@ GROUPS = [
 
 # first-stage and second-stage outputs and the mirror gates, kept a free track away from other wires
 QUIET = {"cmp.d1", "cmp.o1", "cmp.out2", "nb", "mirror.gf"}
+NEAR = {"cmp.out2", "cmp.o1", "cmp.d1"}
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd", "rhigh": "rhigh"}
 ROLES = {"nmos": "dgsb", "pmos": "dgsb", "cmim": "pm", "rppd": "pmb", "rhigh": "pmb"}
@@ -226,9 +227,13 @@ class Channel:
 
 
 def stack(nets):
-    """Track slots of a channel, with a free slot on each side of a quiet net."""
+    """Track slots of a channel, with a free slot on each side of a quiet net.
+
+    The comparator's high-impedance nodes take the tracks nearest the devices, for short stubs.
+    """
     slots = {}
     i = 0
+    nets = [n for n in nets if n in NEAR] + [n for n in nets if n not in NEAR]
     for k, net in enumerate(nets):
         if k and (net in QUIET or nets[k - 1] in QUIET):
             i += 1
