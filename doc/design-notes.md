@@ -279,3 +279,22 @@ The comparator and delay schematics were printed by scripts from device tables, 
 schematic was not the source that a designer edits. The scripts are gone and the .sch
 files are the sources. The schematics test now checks that every block netlists to a
 subcircuit and that the levels above connect every port.
+
+## Drawn core lagged the trip
+
+With the extracted core in the trip bench, the search still found code 16 at every
+corner without mismatch, but the falling trip read 2 mV lower on the rail than on the
+schematic, and trim_residual came to -0.84, -0.77 and -1.01 steps at typical, slow_cold
+and fast_hot against 0.75 (schematic: -0.12 at fast_hot, and -0.07 at typical from the
+same deck with steps held to 4 ns, since the 5 ns run stopped with 'timestep too
+small'). The search decides on a settled comparator, while the bench's 2 mV/us ramp
+reads the comparator's lag as offset. Runs of the same deck with the extracted
+capacitance of single nets left out showed the cause: out2 (85 fF of wiring, its devices
+spread over five matched rows and its inverter in the logic rows) cost about 0.5 steps
+at typical, o1 and d1 (68 and 59 fF) 0.2, the input side nothing. The second stage
+(MPLD2, MNCS2, MNCS2D, MNU2ND, MNOFF3) and its inverter now sit together in one row,
+out2 is kept a track away from other wires, and out2, o1 and d1 take the tracks nearest
+the devices. They carry 27, 59 and 49 fF, and trim_residual is -0.56, -0.52 and -0.65
+steps at the three corners. Out2 stays the most sensitive node: at an intermediate
+layout with 35 fF on out2, leaving out its capacitance moved the residual at fast_hot by
+0.33 steps, and o1's and d1's by 0.20.
