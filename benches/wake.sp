@@ -25,9 +25,12 @@ ssample railpwl held sample 0 sampleswitch
 csample held 0 10p
 bavdd avdd_src 0 v=v(railpwl) + (v(held) + 0.02 - v(railpwl))*min(max((time - 76u)/1u, 0), 1)
 
-* bench switch that drains the filter node while asleep
+* bench switch that drains the filter node while asleep. The schematic names the node
+* xmirror.x, the extracted core xmirror_x (signoff renames only the deck's own instances'
+* nets), so one switch sits on each name and the other's node is a stray of its own.
 vdrain drain 0 pwl(0 0 25.5u 0 25.501u 1 29u 1 29.001u 0)
 sdrain xdut.xcore.xmirror.x 0 drain 0 drainswitch
+sdrain_drawn xdut.xcore.xmirror_x 0 drain 0 drainswitch
 .model drainswitch sw vt=0.5 ron=10k roff=1e12
 
 .control
