@@ -227,6 +227,37 @@ with its cell names prefixed, so it is the same gates that the kit's cells would
 Every whole-monitor bench prints the count of such lines in its own log, and a row of
 the project's own requires zero.
 
+## Runs that stop at switching events, three attempts
+
+Some whole-monitor runs stop with "timestep too small" where the comparator switches.
+On a step across the switching, Newton diverges at the internal bulk nodes of switch
+and enable devices, the PSP models return non-finite values, and ngspice retries from
+the same NaN iterate at ever smaller steps, because it restores nothing after a failed
+step. No option of stock ngspice restores the last finite solution, so the attempts went
+into the circuit and the benches, as a designer would make them anyway. Each was judged
+on the whole set of runs, never only on the runs that had stopped before.
+
+| attempt | commit | change | runs that stopped |
+|---|---|---|---|
+| before | 92432c4 | the first cut, Icarus cosimulation, no step cap | 3 of 33 trip and 1 of 3 emi runs in one clean-clone CI run |
+| 1 | b2234e4 | ctrl as XSPICE digital primitives, hysteresis current steered to a dummy load, switch tails held low while disabled, NMOS-only calibration switches | the full run was stopped early: all 4 trip runs that had ended had stopped (typical samples 1, 4, 5 and 7, at 7.8 to 107 us) |
+| 2 | 7946524 | bench supplies through 1 Ohm with 100 pF, a smooth sine clock straight into ctrl's bridge, comparator logic gates 1 um long | 9 of 11 trip runs at typical with ten samples |
+| 3 | e97a3c9 | steps held to 5 ns in every whole-monitor bench | trip 5 of 33, release 2 of 13, assert 1 of 3, function 2 of 3, emi 0 of 4, wake 0 of 3, supply 0 of 3 |
+
+Attempt 1 removed every "XSPICE time is behind vtime" line: no run of attempt 3
+printed one. The stops of attempt 3 all lie on a falling crossing of the comparator
+(trip at 66.8, 108.1, 108.9, 162.1 and 163.5 us, release at 12.1 and 65.4 us, assert
+at 84.0 us, function at 62.3 and 72.5 us). Attempt 3's run is
+`signoff run signoff/monitor.toml -j 3` of commit e97a3c9, made on 2026-12-25 with the
+supply bench's time limit lowered to 2 minutes in that copy only.
+
+The stops move with any change of trajectory: the same sample of the same bench
+stopped in one design and ran through in the next, and the two trial copies of the
+residual's attempts each stopped in 2 of 11 trip runs, at other samples. The rows of the
+benches whose runs still stop stand on the pending list with reasons that start with
+"tool:", and every stopped run is repeated by `signoff sim` with the step held to 2 ns
+(`--at tmax=2n`) as its stand-in.
+
 ## Hysteresis switch interrupted its current
 
 MNHSW switched the hysteresis current onto d1 and cut it off otherwise, so kh fell to
@@ -257,12 +288,35 @@ benches drop the rail to 1.0 and 1.3 V in 20 and 200 ns and hold it 10 us.
 ## Search left a one-sided residual
 
 The search keeps a bit when comp_ok reads high, so it stops at the last code that
-reads high and the trip lies between that code and the next. The residual was always on
-one side, up to one step. The fixed unit on o1 (MNUFIX) now sinks from o1 only while cal
-is high and goes to the dummy load after calibration. That moves the trip by half a
-step, so the residual is centred. The trip bench reads the residual from vfall and the
-divider ratio (tap over avdd on a quiet plateau), not from vref at the crossing, and
-measures the step itself from two falls at codes 16 and 17 through trim_ovr.
+reads high and the trip lies between that code and the next. The trip bench reads the
+residual from vfall and the divider ratio (tap over avdd on a quiet plateau), not from
+vref at the crossing, and measures the step itself from two falls at codes 16 and 17
+through trim_ovr. The project's own row trim_residual holds it within ±0.75 step.
+
+Three causes were found in the trip runs at typical with ten mismatch samples
+(`signoff sim signoff/monitor.toml trip --corner typical --samples 10`):
+
+- The one-sided search leaves up to one step low.
+- On the bench's falling ramp (2 mV/us at the rail) the first stage's output follows
+  with a time constant of about 0.45 us, so the trip is read about 0.4 mV low at the
+  input. A transient of the sample that chose code 15 showed the decision at code 16
+  going the wrong way with about 0.2 mV of overdrive, a further 0.3 to 0.4 mV.
+- The binary DAC's units were 2 um2 each. The midscale step (15 to 16) was 1.94 mV
+  against a 0.98 mV step in one sample, so no search could land within half a step.
+
+| attempt | change | residual over the samples that ran | stops |
+|---|---|---|---|
+| 1 | one fixed unit on o1 during calibration (half a step) | -1.99 to -0.02 step, mean -1.2 (10 samples) | 0 of 11 |
+| 2 | three fixed units (one and a half steps) | -1.05 to +0.82 step, mean +0.09 (7 samples) | 2 of 11 |
+| 3 | three fixed units, DAC units of 8 um2 (1 um by 8 um) | -0.41 to +1.05 step, mean +0.12 (8 samples), +0.67 without mismatch | 2 of 11 |
+
+The runs were made on 2026-12-25 (attempt 1 on commit e44d606, attempts 2 and 3 on
+trial copies that became commit 07ee32d). Attempt 3 is the design. It centres the
+residual, but one sample in eight still lands a step high (+1.05), so trim_residual stays
+on the pending list with that figure. Three fixed units overshoot the bias slightly
+(+0.67 step without mismatch), and the sample that lands high took code 16 where code 15
+reads about zero, so the decision at the midscale step is still the weak one. The
+threshold itself is far inside its ±25 mV at every sample.
 
 ## Emi bench compared two rail levels
 
@@ -279,6 +333,153 @@ The comparator and delay schematics were printed by scripts from device tables, 
 schematic was not the source that a designer edits. The scripts are gone and the .sch
 files are the sources. The schematics test now checks that every block netlists to a
 subcircuit and that the levels above connect every port.
+
+## Divider mismatch set the threshold's spread
+
+The calibration trims the comparator's offset against vref, but it has no accurate rail
+to compare with, so the divider's ratio error passes straight to the threshold. With
+five units of 545 um2 the ratio's spread was 0.12% at 1 sigma (3.5 mV at the rail), more
+than the trimmed comparator's. Each unit is now two strings of two pieces of the same
+resistance, 4980 um2 a unit, and the 20 pieces are meant for a 4 by 5 common-centroid
+array. A 600-sample Monte Carlo of the divider alone (rhigh mismatch, typical) gives
+0.041% against 0.117% for the old units, so 3.7 mV at the rail at 3 sigma, below the
+trim's residual budget of 3.75 mV. The units' capacitance to substrate (about 2 pF in
+all) delays the tap by about 0.15 us on a ramp, which the assertion time can spare.
+
+## Crossings of the ranges
+
+Each signoff corner sets the MOS, resistor and capacitor models, the temperature and the
+supplies together, whereas the specification's ranges allow other combinations. The
+shortest bench of each block was therefore run once, outside CI, at four crossings:
+
+- slow_cold with the rail at 2.7 V
+- fast_hot with the rail at 2.7 V
+- mos_ff with res_wcs and cap_wcs, at 125 C with a 1.32 V core supply and a 3.3 V rail
+- mos_ss with res_bcs and cap_bcs, at -40 C with a 1.08 V core supply and a 3.3 V rail
+
+The last two are the passive crossings, which put rhigh, rppd and cap_cmim at one
+extreme and the MOS at the other. Signoff sets the first two with `--corner` and
+`--at vrail=2.7`. The passive crossings cannot be set by signoff and are run in plain
+ngspice on scratch copies of the decks, in which the kit's sections, .temp and .param
+are changed. Set to slow_cold, the scratch decks of the block benches give exactly the
+figures of signoff.
+
+The passive crossings keep the temperature of their MOS corner because the delay, the
+figure nearest its limit, comes closest to that limit there. With mos_ff the delay is
+3.492 us at 125 C against 3.460 us at -40 C (maximum 3.8 us), and with mos_ss it is
+2.888 us at -40 C against 2.917 us at 125 C (minimum 2.8 us). With mos_ss, 125 C is the
+worse end for the comparator's resolution (166 ns), the mirror's start-up (2.96 us) and
+the divider's threshold (2.9987 V), and all three are met there. An additional trip run
+at that point gave a vfall of 2.9983 V, 44.0 mV of hysteresis and a residual of
+-0.14 step.
+
+The trip bench holds the rail between 2.90 and 3.10 V whatever vrail is, so the divider
+and the level shifters are also run through the levels bench at every crossing. This
+bench drives the divider enable through ls_up, with supply_ok connected as in the
+monitor, and drives a logic input through ls_down. Its vth_ratio_v is the 1.2 V
+reference divided by the divider's ratio. This is the threshold that the ratio alone
+sets, and it is the figure to check because the trim corrects the comparator but not
+the divider. Both shifters swung to within 0.003% of their supply at every crossing.
+The whole monitor was also run through the trip bench at the two passive crossings,
+without mismatch.
+
+The 100 ns bound on the level shifters and the supply_ok bounds (avdd_alive rising
+below 2.7 V, dvdd_alive rising below vdd) are the project's own and not the
+specification's. The 100 ns bound is one clock period. The specification has no row for
+supply_ok, and the bounds are the low end of the rail and the core supply of the
+crossing. The comparator bench reads hysteresis at the comparator input, and its limit
+is the hysteresis row of the specification scaled by the divider ratio of 0.4. Because
+the supply_ok deck contains no resistor or capacitor, its passive crossings are in
+effect the slow_cold and fast_hot corners at 3.3 V.
+
+| Block | Bench | Crossing | Figure | Value | Limit | Met |
+|---|---|---|---|---|---|---|
+| mirror | mirror_loop | ss, -40 C, 2.7 V rail | pm_deg | 99.0 | at least 45 deg | yes |
+| mirror | mirror_loop | ff, 125 C, 2.7 V rail | pm_deg | 99.2 | at least 45 deg | yes |
+| mirror | mirror_loop | ff, res and cap wcs, 125 C | pm_deg | 100.2 | at least 45 deg | yes |
+| mirror | mirror_loop | ss, res and cap bcs, -40 C | pm_deg | 97.9 | at least 45 deg | yes |
+| mirror | startup | ss, -40 C, 2.7 V rail | t_bias_us | 2.81 | at most 5 us | yes |
+| mirror | startup | ff, 125 C, 2.7 V rail | t_bias_us | 2.83 | at most 5 us | yes |
+| mirror | startup | ff, res and cap wcs, 125 C | t_bias_us | 3.23 | at most 5 us | yes |
+| mirror | startup | ss, res and cap bcs, -40 C | t_bias_us | 2.33 | at most 5 us | yes |
+| mirror | mirror_emi | ss, -40 C, 2.7 V rail | ripple_pct | 0.080 | at most 1 % | yes |
+| mirror | mirror_emi | ff, 125 C, 2.7 V rail | ripple_pct | 0.215 | at most 1 % | yes |
+| mirror | mirror_emi | ff, res and cap wcs, 125 C | ripple_pct | 0.089 | at most 1 % | yes |
+| mirror | mirror_emi | ss, res and cap bcs, -40 C | ripple_pct | 0.193 | at most 1 % | yes |
+| mirror | mirror_emi | ss, -40 C, 2.7 V rail | dc_shift_na | 3.94 | at most 50 nA | yes |
+| mirror | mirror_emi | ff, 125 C, 2.7 V rail | dc_shift_na | 3.22 | at most 50 nA | yes |
+| mirror | mirror_emi | ff, res and cap wcs, 125 C | dc_shift_na | 2.13 | at most 50 nA | yes |
+| mirror | mirror_emi | ss, res and cap bcs, -40 C | dc_shift_na | 5.60 | at most 50 nA | yes |
+| comparator | comparator | ss, -40 C, 2.7 V rail | t_resolve_ns | 99 | at most 300 ns | yes |
+| comparator | comparator | ff, 125 C, 2.7 V rail | t_resolve_ns | 149 | at most 300 ns | yes |
+| comparator | comparator | ff, res and cap wcs, 125 C | t_resolve_ns | 152 | at most 300 ns | yes |
+| comparator | comparator | ss, res and cap bcs, -40 C | t_resolve_ns | 103 | at most 300 ns | yes |
+| comparator | comparator | ss, -40 C, 2.7 V rail | hyst_mv | 22.0 | 12 to 28 mV | yes |
+| comparator | comparator | ff, 125 C, 2.7 V rail | hyst_mv | 19.3 | 12 to 28 mV | yes |
+| comparator | comparator | ff, res and cap wcs, 125 C | hyst_mv | 22.7 | 12 to 28 mV | yes |
+| comparator | comparator | ss, res and cap bcs, -40 C | hyst_mv | 18.7 | 12 to 28 mV | yes |
+| delay | delay | ss, -40 C, 2.7 V rail | t_delay_us | 3.473 | 2.8 to 3.8 us | yes |
+| delay | delay | ff, 125 C, 2.7 V rail | t_delay_us | 2.897 | 2.8 to 3.8 us | yes |
+| delay | delay | ff, res and cap wcs, 125 C | t_delay_us | 3.492 | 2.8 to 3.8 us | yes |
+| delay | delay | ss, res and cap bcs, -40 C | t_delay_us | 2.888 | 2.8 to 3.8 us | yes |
+| supply_ok | supply_ok | ss, -40 C, 2.7 V rail | avdd_alive_rise_v | 0.90 | below 2.7 V | yes |
+| supply_ok | supply_ok | ff, 125 C, 2.7 V rail | avdd_alive_rise_v | 0.98 | below 2.7 V | yes |
+| supply_ok | supply_ok | ff, res and cap wcs, 125 C | avdd_alive_rise_v | 0.98 | below 2.7 V | yes |
+| supply_ok | supply_ok | ss, res and cap bcs, -40 C | avdd_alive_rise_v | 0.92 | below 2.7 V | yes |
+| supply_ok | supply_ok | ss, -40 C, 2.7 V rail | dvdd_alive_rise_v | 0.80 | below vdd | yes |
+| supply_ok | supply_ok | ff, 125 C, 2.7 V rail | dvdd_alive_rise_v | 0.60 | below vdd | yes |
+| supply_ok | supply_ok | ff, res and cap wcs, 125 C | dvdd_alive_rise_v | 0.64 | below vdd | yes |
+| supply_ok | supply_ok | ss, res and cap bcs, -40 C | dvdd_alive_rise_v | 0.84 | below vdd | yes |
+| supply_ok | supply_ok | ss, -40 C, 2.7 V rail | i_static_na | 31 | no row (open item supply_ok_static) | reported |
+| supply_ok | supply_ok | ff, 125 C, 2.7 V rail | i_static_na | 28 | no row (open item supply_ok_static) | reported |
+| supply_ok | supply_ok | ff, res and cap wcs, 125 C | i_static_na | 53 | no row (open item supply_ok_static) | reported |
+| supply_ok | supply_ok | ss, res and cap bcs, -40 C | i_static_na | 84 | no row (open item supply_ok_static) | reported |
+| divider | levels | ss, -40 C, 2.7 V rail | vth_ratio_v | 2.9997 | 2.975 to 3.025 V | yes |
+| divider | levels | ff, 125 C, 2.7 V rail | vth_ratio_v | 2.9987 | 2.975 to 3.025 V | yes |
+| divider | levels | ff, res and cap wcs, 125 C | vth_ratio_v | 2.9993 | 2.975 to 3.025 V | yes |
+| divider | levels | ss, res and cap bcs, -40 C | vth_ratio_v | 2.9995 | 2.975 to 3.025 V | yes |
+| ls_up | levels | ss, -40 C, 2.7 V rail | t_up_ns | 1.47 | at most 100 ns | yes |
+| ls_up | levels | ff, 125 C, 2.7 V rail | t_up_ns | 1.51 | at most 100 ns | yes |
+| ls_up | levels | ff, res and cap wcs, 125 C | t_up_ns | 1.25 | at most 100 ns | yes |
+| ls_up | levels | ss, res and cap bcs, -40 C | t_up_ns | 1.31 | at most 100 ns | yes |
+| ls_down | levels | ss, -40 C, 2.7 V rail | t_down_ns | 0.93 | at most 100 ns | yes |
+| ls_down | levels | ff, 125 C, 2.7 V rail | t_down_ns | 0.37 | at most 100 ns | yes |
+| ls_down | levels | ff, res and cap wcs, 125 C | t_down_ns | 0.44 | at most 100 ns | yes |
+| ls_down | levels | ss, res and cap bcs, -40 C | t_down_ns | 0.83 | at most 100 ns | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | vfall_v | 2.9992 | 2.975 to 3.025 V | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | vfall_v | 2.9993 | 2.975 to 3.025 V | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | hyst_mv | 53.5 | 30 to 70 mV | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | hyst_mv | 43.2 | 30 to 70 mV | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | residual_lsb | -0.033 | -0.75 to 0.75 | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | residual_lsb | -0.091 | -0.75 to 0.75 | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | vref_load_ua | 0.077 | at most 0.1 uA | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | vref_load_ua | 0.072 | at most 0.1 uA | yes |
+| monitor | trip | ff, res and cap wcs, 125 C | desyncs | 0 | 0 | yes |
+| monitor | trip | ss, res and cap bcs, -40 C | desyncs | 0 | 0 | yes |
+
+All blocks work, and all figures with a limit meet it at the four crossings. No run
+stopped. The smallest margin is on the delay, at mos_ss with res_bcs and cap_bcs
+(2.888 us, 88 ns above the minimum) and at fast_hot on a 2.7 V rail (2.897 us). The
+figures were produced on the schematics on 2026-12-25 by
+`make all && make -f benches/crossings.mk crossings`, which collects every printed
+figure in build/crossings/figures.txt.
+
+The crossings ran on the schematics before the divider's units were split into four
+pieces each and before the dvdd detector of supply_ok became a latch. The supply_ok rows
+and the divider's mismatch are therefore not covered by them.
+
+The code that the search finds at slow_cold was also applied at fast_hot through
+trim_ovr. At slow_cold, the search in
+`signoff sim signoff/monitor.toml trip --corner slow_cold --samples 0`
+found code 16 with a vfall of 2.9996 V. At fast_hot,
+`signoff sim signoff/monitor.toml trip --corner fast_hot --samples 0 --at code_ovr=16`
+gave a vfall_untrimmed_v of 2.9985 V, which is the fall at the override code between
+90 and 130 us. This is 1.5 mV below the 3.00 V threshold and inside its ±25 mV. The
+fast_hot search also chose code 16, so the trimmed vfall at fast_hot is the same
+2.9985 V, with 45.1 mV of hysteresis and a residual of -0.11 step. Note that without
+mismatch the search lands on the middle code at both corners. The run therefore shows
+only the 1.1 mV by which the corners move the threshold. Both runs are made by
+`make -f benches/crossings.mk cold_code_hot` and were made on 2026-12-25.
 
 ## Drawn core lagged the trip
 
