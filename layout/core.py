@@ -33,15 +33,16 @@ GROUPS = [
     ("loads", 4, "mirror: M3 M22 cmp: MNLDR MNLDT MNHDUM MNSTEP MNRA MNRB MNBD MNBM"),
     ("long_n", 5, "cmp: MNDIOR MNDIOT MNGOOD"),
     ("timer", 7, "mirror: C3"),
-    ("dac", 6, "cmp: - MNU4 MNU3 MNU2 MNU1 MNU0 MNUFIX MNU1 MNU2 MNU3 MNU4 -"),
+    ("dac", 6, "cmp: - MNU4 MNU3 MNU2 MNU1 MNU0 MNU1 MNU2 MNU3 MNU4 -"),
     ("switches", 6, "cmp: MNEQ MNOFF1 MNOFF2 MNS0R MNS0T MNS1R MNS1T MNS2R MNS2T MNS3R MNS3T MNS4R "
                     "MNS4T MNUFC MNUFD MNHSW MNHSD"),
     ("second_n", 6, "cmp: MNCS2 MNCS2D MNOUT MNOFF3 MNU2ND"),
     ("second_p", 6, "cmp: MPLD2 MPOUT"),
-    ("sink", 7, "cmp: - MNSTEPREF MNHYS -"),
-    ("sink", 8, "cmp: - MNHYS MNSTEPREF -"),
-    ("mirror", 9, "mirror: - " + " ".join(MIRROR_ORDER) + " -"),
-    ("long_p", 10, "mirror: " + " ".join(f"M10_{k}" for k in range(1, 18)) + " cmp: MPBPU"),
+    ("dac", 7, "cmp: - MNU4 MNU3 MNU2 MNUFIX MNU2 MNU3 MNU4 -"),
+    ("sink", 8, "cmp: - MNSTEPREF MNHYS -"),
+    ("sink", 9, "cmp: - MNHYS MNSTEPREF -"),
+    ("mirror", 10, "mirror: - " + " ".join(MIRROR_ORDER) + " -"),
+    ("long_p", 11, "mirror: " + " ".join(f"M10_{k}" for k in range(1, 18)) + " cmp: MPBPU"),
 ]
 
 # first-stage and second-stage outputs and the mirror gates, kept a free track away from other wires
