@@ -4,9 +4,6 @@ LAYOUT_GDS := build/layout/core.gds
 
 .PHONY: layout drc lvs-kit layout-png
 
-# the whole-monitor benches simulate the core extracted from this layout
-all: $(LAYOUT_GDS)
-
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/core.py $(CORE_SCHEMATIC)
