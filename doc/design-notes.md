@@ -483,19 +483,32 @@ only the 1.1 mV by which the corners move the threshold. Both runs are made by
 
 ## Drawn core lagged the trip
 
-With the extracted core in the trip bench, the search still found code 16 at every
-corner without mismatch, but the falling trip read 2 mV lower on the rail than on the
-schematic, and trim_residual came to -0.84, -0.77 and -1.01 steps at typical, slow_cold
-and fast_hot against 0.75 (schematic: -0.12 at fast_hot, and -0.07 at typical from the
-same deck with steps held to 4 ns, since the 5 ns run stopped with 'timestep too
-small'). The search decides on a settled comparator, while the bench's 2 mV/us ramp
-reads the comparator's lag as offset. Runs of the same deck with the extracted
-capacitance of single nets left out showed the cause: out2 (85 fF of wiring, its devices
-spread over five matched rows and its inverter in the logic rows) cost about 0.5 steps
-at typical, o1 and d1 (68 and 59 fF) 0.2, the input side nothing. The second stage
-(MPLD2, MNCS2, MNCS2D, MNU2ND, MNOFF3) and its inverter now sit together in one row,
-out2 is kept a track away from other wires, and out2, o1 and d1 take the tracks nearest
-the devices. They carry 27, 59 and 49 fF, and trim_residual is -0.56, -0.52 and -0.65
-steps at the three corners. Out2 stays the most sensitive node: at an intermediate
-layout with 35 fF on out2, leaving out its capacitance moved the residual at fast_hot by
-0.33 steps, and o1's and d1's by 0.20.
+With the extracted core in the trip bench (comparator with one fixed calibration unit
+and trim units of 2 um2), the search still found code 16 at every corner without
+mismatch, but the falling trip read 2 mV lower on the rail than on the schematic, and
+trim_residual came to -0.84, -0.77 and -1.01 steps at typical, slow_cold and fast_hot
+against 0.75 (schematic: -0.12 at fast_hot, and -0.07 at typical from the same deck with
+steps held to 4 ns, since the 5 ns run stopped with 'timestep too small'). The search
+decides on a settled comparator, while the bench's 2 mV/us ramp reads the comparator's
+lag as offset. Runs of the same deck with the extracted capacitance of single nets left
+out showed the cause: out2 (85 fF of wiring, its devices spread over five matched rows
+and its inverter in the logic rows) cost about 0.5 steps at typical, o1 and d1 (68 and
+59 fF) 0.2, the input side nothing. The second stage (MPLD2, MNCS2, MNCS2D, MNU2ND,
+MNOFF3) and its inverter now sit together in one row, out2 is kept a track away from
+other wires, and out2, o1 and d1 take the tracks nearest the devices. They carried 27,
+59 and 49 fF, and trim_residual was -0.56, -0.52 and -0.65 steps at the three corners.
+Out2 stays the most sensitive node: at an intermediate layout with 35 fF on out2,
+leaving out its capacitance moved the residual at fast_hot by 0.33 steps, and o1's and
+d1's by 0.20.
+
+With the trim units of 8 um2 and three fixed units, drawn in two common-centroid rows
+(out2, o1 and d1 at 27, 61 and 49 fF), the schematic finds code 17 at typical (residual
++0.67 step) and the extracted core code 16 (-0.87; -1.01 at slow_cold, -0.85 at
+fast_hot). At the last decision o1 - d1 is 0 to 2 mV: on the schematic comp_ok rises
+about 300 ns after eq falls, just inside the three resolve clocks, on the extracted core
+it is still low 400 ns after. Three more rows missed at typical on the extracted core:
+function case c (the 0.3 us dip to 2.8 V at 50.5 us did not restart the delay),
+release_delay (8.20 us against 8) and emi_zero_injection (12.96 nA against 1). No fix
+yet: the whole-monitor configuration still simulates the core's schematic. A [[cell]]
+entry named core, with schematic spice/core.spice and layout build/layout/core.gds,
+makes those benches simulate the extraction.
