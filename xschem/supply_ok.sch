@@ -23,18 +23,69 @@ C {lab_pin.sym} -20 -280 0 0 {name=l6 lab=avdd}
 C {lab_pin.sym} 20 -250 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -280 0 0 {name=l8 lab=vss}
 T {dvdd alive, read on avdd} 380 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M4 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {ratioed, about 50 nA while dvdd is up} 440 -420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -430 0 0 {name=l13 lab=avdd}
-C {lab_pin.sym} 380 -400 0 0 {name=l14 lab=dvdd}
-C {lab_pin.sym} 420 -370 0 0 {name=l15 lab=d_n}
-C {lab_pin.sym} 420 -400 0 0 {name=l16 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -280 0 0 {name=M5 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long, trips near 0.8 V} 440 -300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -310 0 0 {name=l17 lab=d_n}
-C {lab_pin.sym} 380 -280 0 0 {name=l18 lab=dvdd}
-C {lab_pin.sym} 420 -250 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 420 -280 0 0 {name=l20 lab=vss}
+T {latch set by dvdd through M5, cleared through M19 once dvdd falls below dref less a threshold} 380 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M4 l=20u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=lM4s lab=avdd}
+C {lab_pin.sym} 380 -400 0 0 {name=lM4g lab=d_ok}
+C {lab_pin.sym} 420 -370 0 0 {name=lM4d lab=d_n}
+C {lab_pin.sym} 420 -400 0 0 {name=lM4b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -280 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -310 0 0 {name=lM5d lab=d_n}
+C {lab_pin.sym} 380 -280 0 0 {name=lM5g lab=dvdd}
+C {lab_pin.sym} 420 -250 0 0 {name=lM5s lab=vss}
+C {lab_pin.sym} 420 -280 0 0 {name=lM5b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M18 l=20u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 0 {name=lM18s lab=avdd}
+C {lab_pin.sym} 580 -400 0 0 {name=lM18g lab=d_n}
+C {lab_pin.sym} 620 -370 0 0 {name=lM18d lab=d_ok}
+C {lab_pin.sym} 620 -400 0 0 {name=lM18b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -280 0 0 {name=M19 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -310 0 0 {name=lM19d lab=d_ok}
+C {lab_pin.sym} 580 -280 0 0 {name=lM19g lab=dref}
+C {lab_pin.sym} 620 -250 0 0 {name=lM19s lab=dvdd}
+C {lab_pin.sym} 620 -280 0 0 {name=lM19b lab=vss}
+T {dref near three sevenths of the rail, carried by leakage and held by C1 and C2 on rail steps} 380 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M20 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=lM20s lab=avdd}
+C {lab_pin.sym} 380 300 0 0 {name=lM20g lab=ch1}
+C {lab_pin.sym} 420 330 0 0 {name=lM20d lab=ch1}
+C {lab_pin.sym} 420 300 0 0 {name=lM20b lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=M21 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 270 0 0 {name=lM21s lab=ch1}
+C {lab_pin.sym} 480 300 0 0 {name=lM21g lab=ch2}
+C {lab_pin.sym} 520 330 0 0 {name=lM21d lab=ch2}
+C {lab_pin.sym} 520 300 0 0 {name=lM21b lab=ch1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=M22 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 0 {name=lM22s lab=ch2}
+C {lab_pin.sym} 580 300 0 0 {name=lM22g lab=ch3}
+C {lab_pin.sym} 620 330 0 0 {name=lM22d lab=ch3}
+C {lab_pin.sym} 620 300 0 0 {name=lM22b lab=ch2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 300 0 0 {name=M23 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 270 0 0 {name=lM23s lab=ch3}
+C {lab_pin.sym} 680 300 0 0 {name=lM23g lab=dref}
+C {lab_pin.sym} 720 330 0 0 {name=lM23d lab=dref}
+C {lab_pin.sym} 720 300 0 0 {name=lM23b lab=ch3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=M24 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=lM24s lab=dref}
+C {lab_pin.sym} 780 300 0 0 {name=lM24g lab=ch5}
+C {lab_pin.sym} 820 330 0 0 {name=lM24d lab=ch5}
+C {lab_pin.sym} 820 300 0 0 {name=lM24b lab=dref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=M25 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 270 0 0 {name=lM25s lab=ch5}
+C {lab_pin.sym} 880 300 0 0 {name=lM25g lab=ch6}
+C {lab_pin.sym} 920 330 0 0 {name=lM25d lab=ch6}
+C {lab_pin.sym} 920 300 0 0 {name=lM25b lab=ch5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=M26 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 0 {name=lM26s lab=ch6}
+C {lab_pin.sym} 980 300 0 0 {name=lM26g lab=vss}
+C {lab_pin.sym} 1020 330 0 0 {name=lM26d lab=vss}
+C {lab_pin.sym} 1020 300 0 0 {name=lM26b lab=ch6}
+C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=C1 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 270 0 0 {name=lC1a lab=avdd}
+C {lab_pin.sym} 1300 330 0 0 {name=lC1b lab=dref}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C2 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 0 {name=lC2a lab=dref}
+C {lab_pin.sym} 1400 330 0 0 {name=lC2b lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 0 {name=l21 lab=avdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l22 lab=d_n}
