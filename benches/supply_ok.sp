@@ -19,11 +19,16 @@ meas tran avdd_alive_rise_v find v(avdd) when v(por_n)=0.54 rise=1
 meas tran avdd_alive_fall_v find v(avdd) when v(por_n)=0.54 fall=1
 meas tran dvdd_alive_fall_v find v(dvdd) when v(alive)=1.35 fall=1 td=55u
 meas tran dvdd_alive_rise_v find v(dvdd) when v(alive)=1.35 rise=1 td=70u
-meas tran alive_dead_max_v max v(alive) from=110u to=130u
+* the core supply is off from 90 to 130 us while the rail goes down and up again
+meas tran alive_dead_max_v max v(alive) from=91u to=130u
+meas tran por_dead_max_v max v(por_n) from=91u to=130u
 meas tran dvdd_alive_late_v find v(dvdd) when v(alive)=1.35 rise=1 td=130u
 meas tran ia avg i(vavdd) from=15u to=20u
 meas tran id avg i(vdvdd) from=15u to=20u
+meas tran ia_dead avg i(vavdd) from=125u to=130u
 let i_static_na = -(ia + id)*1e9
-print i_static_na
+let i_rail_na = -ia*1e9
+let i_rail_dead_na = -ia_dead*1e9
+print i_static_na i_rail_na i_rail_dead_na
 .endc
 .end
