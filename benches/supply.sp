@@ -6,38 +6,150 @@
 .include ../spice/monitor.spice
 .include ../spice/core.spice
 .include ../build/ctrl/ctrl_gates.spice
-.include harness.spice
-.param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=0 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1
+.param vdd=1.2 vrail=3.3 en_on=1
+.option klu
 
-* step control
-* steps are held to 0.1 ns across every clock and en edge, the charge tolerance is set below a
-* cell node's charge, and gear replaces the trapezoidal rule. The psp103 models have no Newton
-* limiting, so a long step across the cells' switching runs away to NaN and every retry inherits it.
-.option method=gear chgtol=1e-16
-vedge edge 0 pwl(0n 0 19.7n 0 19.8n 1 19.9n 0 20n 1 20.1n 0 20.2n 1 20.3n 0 20.4n 1 20.5n 0 20.6n 1 20.7n 0 20.8n 1 20.9n 0 21n 1 21.1n 0 50n 0) r=0
-vedge_en edge_en 0 pwl(0n 0 1999.7n 0 1999.8n 1 1999.9n 0 2000n 1 2000.1n 0 2000.2n 1 2000.3n 0 2000.4n 1 2000.5n 0 2000.6n 1 2000.7n 0 2000.8n 1 2000.9n 0 2001n 1 2001.1n 0 2001.2n 1 2001.3n 0 2001.4n 1 2001.5n 0 2001.6n 1 2001.7n 0 20999.7n 0 20999.8n 1 20999.9n 0 21000n 1 21000.1n 0 21000.2n 1 21000.3n 0 21000.4n 1 21000.5n 0 21000.6n 1 21000.7n 0 21000.8n 1 21000.9n 0 21001n 1 21001.1n 0 21001.2n 1 21001.3n 0 21001.4n 1 21001.5n 0 21001.6n 1 21001.7n 0)
+* timeline
+* en rises at t_en and falls at t_off. The clock runs at 1 MHz from t_en, at 10 MHz over the
+* enabled window (t_on to t_sleep), at 1 MHz while the disabled monitor settles and at 10 MHz
+* over the disabled window (t_dis to t_end). The slow stretches shorten the run.
+.param t_en=1.1u t_on=25.1u t_off=25.8u t_sleep=26.1u t_dis=28.1u t_end=28.8u
+.csparam vdd=vdd
+.csparam t_en=t_en
+.csparam t_on=t_on
+.csparam t_sleep=t_sleep
+.csparam t_dis=t_dis
+.csparam t_end=t_end
 
-* the reference mirror has a supply of its own, so only the iref pin's current counts
+* supplies
+* The supplies are ideal at the pins. Behind a source resistance, the Newton overshoot of the
+* cells at a clock edge moved the whole core supply node by hundreds of volts and ended the run in NaN.
+vavdd avdd 0 pwl(0 0 1u {vrail})
+vdvdd dvdd 0 pwl(0 0 1u {vdd})
+
+* power-up pacing
+* The truncation error of a 60 MHz sine on a bench capacitor holds the step near 2 ns until
+* the supplies are up. A longer step across the cells settling into reset sends Newton far
+* off, and the run ends in NaN.
+bpace pace 0 v=time < 1.05u ? sin(2*pi*60e6*time) : 0
+cpace pace 0 1p
+
+* reference current
+* The pmos mirror has a supply of its own, so that only the iref pin's current counts.
 vrefsup refsup 0 {vrail}
+biset pd 0 i=10u*tanh(v(pd)/0.1)
+xpd pd pd refsup refsup sg13_hv_pmos w=4u l=2u ng=1
+xpo iref_src pd refsup refsup sg13_hv_pmos w=4u l=2u ng=1
+viref iref_src iref 0
 
-* the trim override skips the search; enabled, then disabled with the code kept
-vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
-ven en_src 0 pwl(0 0 2u 0 2.001u {vdd} 21u {vdd} 21.001u 0)
-vavdd avdd_src 0 pwl(0 0 10u {vrail})
+vvref vref_src 0 1.2
+rvref vref_src vref 10k
+
+* bench logic on its own core supply
+vbench bdvdd 0 {vdd}
+
+* clock through a kit buffer, its corners set in the control section
+vclk clk_src 0 pwl(0 0 1 0)
+xbclk clk clk_src bdvdd 0 sg13g2_buf_1
+
+* enable through a kit buffer
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {en_on*vdd} {t_off} {en_on*vdd} {t_off+1n} 0)
+ren en_src en_src_r 1k
+cen en_src_r 0 50f
+xben en en_src_r bdvdd 0 sg13g2_buf_1
+
+* override from power-up with code 16, so that no search runs
+vhigh high 0 pwl(0 0 1u {vdd})
+
+* the monitor
+xdut avdd dvdd 0 iref vref clk en high high 0 0 0 0 0 rst_n ready trim_out4 trim_out3 trim_out2 trim_out1 trim_out0 imon monitor
+
+* loads
+xbrst rst_load rst_n bdvdd 0 sg13g2_buf_1
+crst rst_load 0 5f
+vimon imon 0 1.0
 
 .control
 set num_threads=1
-save i(vavdd) i(vdvdd) i(viref) v(rst_n)
-tran 50n 27u 0 10n
-meas tran ia_on avg i(vavdd) from=18u to=20u
-meas tran id_on avg i(vdvdd) from=18u to=20u
-meas tran ir_on avg i(viref) from=18u to=20u
-meas tran ia_off avg i(vavdd) from=25u to=27u
-meas tran id_off avg i(vdvdd) from=25u to=27u
-meas tran ir_off avg i(viref) from=25u to=27u
+
+* clock corners
+* PULSE and repeating PWL sources now and then miss the corner at the end of a short edge
+* (rounding in their period arithmetic), and the step then jumps the whole edge. The clock is
+* an explicit PWL with 0.1 ns edges, every corner a breakpoint.
+let edge = 0.1n
+let n1 = floor((t_on - t_en)/1u + 0.5)
+let n2 = floor((t_sleep - t_on)/100n + 0.5)
+let n3 = floor((t_dis - t_sleep)/1u + 0.5)
+let n4 = floor((t_end - t_dis)/100n + 0.5)
+let corners = vector(8*(n1 + n2 + n3 + n4))
+let k = 0
+foreach stretch 1 2 3 4
+  if $stretch eq 1
+    let t0 = t_en
+    let period = 1u
+    let cycles = n1
+  end
+  if $stretch eq 2
+    let t0 = t_on
+    let period = 100n
+    let cycles = n2
+  end
+  if $stretch eq 3
+    let t0 = t_sleep
+    let period = 1u
+    let cycles = n3
+  end
+  if $stretch eq 4
+    let t0 = t_dis
+    let period = 100n
+    let cycles = n4
+  end
+  let c = 0
+  while c lt cycles
+    let rise = t0 + period/2 + c*period
+    let corners[k] = rise
+    let corners[k+1] = 0
+    let corners[k+2] = rise + edge
+    let corners[k+3] = vdd
+    let corners[k+4] = rise + period/2
+    let corners[k+5] = vdd
+    let corners[k+6] = rise + period/2 + edge
+    let corners[k+7] = 0
+    let k = k + 8
+    let c = c + 1
+  end
+end
+alter @vclk[pwl] = corners
+
+save i(vavdd) i(vdvdd) i(viref) v(rst_n) v(xdut.en_a) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
+tran 50n 28.8u
+
+* states at the start of the enabled window and the end of the disabled one
+meas tran rst_on find v(rst_n) at=25.3u
+meas tran en_a_on find v(xdut.en_a) at=25.3u
+meas tran en_a_off find v(xdut.en_a) at=28.8u
+meas tran b4_on find v(trim_out4) at=25.3u
+meas tran b3_on find v(trim_out3) at=25.3u
+meas tran b2_on find v(trim_out2) at=25.3u
+meas tran b1_on find v(trim_out1) at=25.3u
+meas tran b0_on find v(trim_out0) at=25.3u
+meas tran b4_off find v(trim_out4) at=28.8u
+meas tran b3_off find v(trim_out3) at=28.8u
+meas tran b2_off find v(trim_out2) at=28.8u
+meas tran b1_off find v(trim_out1) at=28.8u
+meas tran b0_off find v(trim_out0) at=28.8u
+let code_on = 16*(b4_on gt 0.6) + 8*(b3_on gt 0.6) + 4*(b2_on gt 0.6) + 2*(b1_on gt 0.6) + (b0_on gt 0.6)
+let code_off = 16*(b4_off gt 0.6) + 8*(b3_off gt 0.6) + 4*(b2_off gt 0.6) + 2*(b1_off gt 0.6) + (b0_off gt 0.6)
+
+* currents over five clock periods in each window
+meas tran ia_on avg i(vavdd) from=25.3u to=25.8u
+meas tran id_on avg i(vdvdd) from=25.3u to=25.8u
+meas tran ir_on avg i(viref) from=25.3u to=25.8u
+meas tran ia_off avg i(vavdd) from=28.3u to=28.8u
+meas tran id_off avg i(vdvdd) from=28.3u to=28.8u
+meas tran ir_off avg i(viref) from=28.3u to=28.8u
 let i_enabled_ua = (ir_on - ia_on - id_on)*1e6
 let i_disabled_na = (ir_off - ia_off - id_off)*1e9
-print i_enabled_ua i_disabled_na
+print code_on code_off i_enabled_ua i_disabled_na
 .endc
 .end
