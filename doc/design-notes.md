@@ -279,3 +279,46 @@ The comparator and delay schematics were printed by scripts from device tables, 
 schematic was not the source that a designer edits. The scripts are gone and the .sch
 files are the sources. The schematics test now checks that every block netlists to a
 subcircuit and that the levels above connect every port.
+
+## dvdd_alive drew current from the rail
+
+dvdd_alive came from a ratioed stage on the rail, a long PMOS against an NMOS whose gate
+is the core supply, which drew 53 to 84 nA from the rail over the corners whenever the core
+supply was up, a third of the disabled budget. It is now a latch on the rail with no static
+path. The core supply sets it through M5. Once dvdd falls a threshold below dref, M19 pulls
+d_ok down, and M4 takes d_n up as soon as M5 lets go. dref is three sevenths of the rail,
+carried by the leakage of seven diode-connected PMOS and held by C1 and C2 on rail steps, so
+it also holds the latch cleared while the rail comes up with the core supply off. The
+block's rail current is 0.05 nA at typical and 3.9 nA at fast_hot with the rail at 3.6 V.
+
+## dvdd_alive falls late with the rail at 2.7 V
+
+Because dref is a fixed fraction of the rail, the latch clears later at a low rail.
+dvdd_alive falls at 0.50 to 0.66 V of core supply with the rail at 3.3 and 3.6 V, but at
+0.34 to 0.46 V with the rail at 2.7 V, against about 0.8 V in the architecture. A larger
+fraction is not open, because M19 already conducts about 20 nA from the rail at fast_hot
+with the rail at 3.6 V and the core supply at 1.08 V. A dref that follows the rail less
+is needed, and the row stands in the pending list.
+
+## Supply bench stopped at clock edges and timed out
+
+The supply bench runs ctrl on the kit's cells, so each clock edge switches a few hundred
+transistors, and PSP gives Newton no voltage limiting. Logging the terminal voltages of
+every transistor that left ±8 V in the failing steps showed three ways in which the bench
+turned these overshoots into stops. The core supply sat behind 1 Ohm and 100 pF, so in the
+failing iterations the overshoot currents of the cells pulled the supply node itself to
+hundreds of volts and the solution went to NaN. The supplies are ideal at the pins of this
+bench now, which changes no static current. PULSE sources, and PWL sources with a repeat,
+now and then missed the corner at the end of a 0.1 ns edge, because their period arithmetic
+can round the time to just below a whole period, and a step of 2 to 5 ns then covered the
+whole edge. The clock is an explicit PWL, built in the control section. While the core
+supply ramps, the cells settle into reset at about 0.45 V all at once, and steps of 5 to
+50 ns across it stopped the run. A 60 MHz sine on a bench capacitor now holds the step near
+2 ns until the supplies are up.
+
+The bench had also held the step to 0.1 ns across every edge of a 10 MHz clock for 27 us
+and ran into the 30-minute limit. The clock now runs at 10 MHz over the two windows only
+and at 1 MHz elsewhere, and a run takes about 3000 time points and under 4 minutes. With
+the rail at 2.7 V the monitor stays in WAIT below its threshold, with its clock gate open,
+and the flops clocking at 10 MHz draw 10 uA from the core supply, 34.3 uA in all against
+24 uA once released.
