@@ -79,7 +79,7 @@ First review
      - ctrl's clock is gated by sg13g2_lgcp_1 in RUN and SLEEP, and the supply bench runs
        ctrl's synthesised netlist on the kit's cells.
      - supply bench, enabled and disabled
-     - open: the supply bench with ctrl on the kit's cells stops in its first microsecond (listed)
+     - met at typical, rail at 2.7 to 3.6 V: 41.9 to 43.8 nA disabled, the clock held ahead of the gate cell (supply bench)
    * - R8
      - serious
      - The emi bench trimmed with the injection on and had no quiet reference.
@@ -117,7 +117,7 @@ First review
      - Enabled current reached 42 to 43 uA.
      - imon runs only with imon_en, ctrl's clock is gated once settled.
      - supply bench
-     - met: 3.63 to 7.81 us over the three corners (release bench, schematic, no mismatch)2
+     - met at typical: 23.9 to 24.5 uA released, 34.3 uA with the rail at 2.7 V, below the threshold (supply bench)
    * - R13
      - minor
      - avdd_alive switched near 0.5 V, not 1 V.

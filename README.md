@@ -50,7 +50,7 @@ and "bench" is `signoff sim` of that bench alone at the corners given, during de
 | wake from enable | under 3 us | 1.4 to 1.7 us over the corners | full run |
 | trim kept through sleep | kept | kept at every corner that ran | full run |
 | reset assertion, 100 mV step | under 1 us | 0.23 to 0.28 us over the corners | full run |
-| supply current enabled / disabled | 45 uA / 200 nA | not measured: the supply bench stops | listed |
+| supply current enabled / disabled | 45 uA / 200 nA | 23.9 to 34.3 uA / 41.9 to 43.8 nA at typical, rail at 2.7, 3.3 and 3.6 V | supply bench |
 | whole sequence (function) | ok | ok at the three corners | full run |
 | mirror phase margin | over 45 deg | 98.8 to 99.2 deg over the corners, rail at 2.7 and 3.6 V | mirror_loop bench |
 | bias start-up after a 1 us ramp | under 5 us | 2.7 to 2.8 us over the corners | startup bench |
