@@ -30,13 +30,13 @@ build/venv/.done:
 	touch $@
 
 # one bench at one corner
-sim: all
+sim: all layout
 	signoff sim signoff/monitor.toml $(BENCH) --corner $(CORNER)
 
 # the whole monitor at the typical corner, no mismatch samples, benches side by side
 TYPICAL := trip release wake assert emi function
 
-typical: all
+typical: all layout
 	@mkdir -p build/typical
 	@pids=""; for bench in $(TYPICAL); do \
 		signoff sim signoff/monitor.toml $$bench --corner typical --samples 0 > build/typical/$$bench.log 2>&1 & \

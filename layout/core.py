@@ -42,11 +42,11 @@ GROUPS = [
     ("sink", 8, "cmp: - MNSTEPREF MNHYS -"),
     ("sink", 9, "cmp: - MNHYS MNSTEPREF -"),
     ("mirror", 10, "mirror: - " + " ".join(MIRROR_ORDER) + " -"),
-    ("long_p", 11, "mirror: " + " ".join(f"M10_{k}" for k in range(1, 18)) + " cmp: MPBPU"),
+    ("long_p", 11, "mirror: " + " ".join(f"M10_{k}" for k in range(1, 10)) + " cmp: MPBPU"),
 ]
 
 # first-stage and second-stage outputs and the mirror gates, kept a free track away from other wires
-QUIET = {"cmp.d1", "cmp.o1", "cmp.out2", "nb", "mirror.gf"}
+QUIET = {"cmp.d1", "cmp.o1", "cmp.out2", "nb", "mirror.gf", "mirror.t", "mirror.sense"}
 NEAR = {"cmp.out2", "cmp.o1", "cmp.d1"}
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd", "rhigh": "rhigh"}

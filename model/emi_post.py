@@ -13,9 +13,9 @@ FREQUENCY = 1e6
 # imon copies the comparator's tail, four times the mirror's comparator output
 # (MPMON 8u/4u with ng=4 against the diode MPREF 2u/4u), so figures are divided by it
 IMON_GAIN = 4
-QUIET = (22e-6, 32e-6)
-INJECTED = (76e-6, 86e-6)
-HOLD = (131e-6, 181e-6)
+QUIET = (76e-6, 86e-6)
+INJECTED = (143e-6, 153e-6)
+HOLD = (157e-6, 207e-6)
 
 
 def main(folder):

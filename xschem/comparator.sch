@@ -597,12 +597,12 @@ C {lab_pin.sym} -20 3000 0 0 {name=l424 lab=vref}
 C {lab_pin.sym} 20 2970 0 0 {name=l425 lab=avdd}
 C {lab_pin.sym} 20 3000 0 0 {name=l426 lab=avdd}
 T {on above vref + 0.6 to 0.9 V, needs no bias} 30 3045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 3000 0 0 {name=MNGOOD l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3000 0 0 {name=MNGOOD l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2970 0 0 {name=l427 lab=good}
-C {lab_pin.sym} 180 3000 0 0 {name=l428 lab=avdd}
+C {lab_pin.sym} 180 3000 0 0 {name=l428 lab=vref}
 C {lab_pin.sym} 220 3030 0 0 {name=l429 lab=gs}
 C {lab_pin.sym} 220 3000 0 0 {name=l430 lab=vss}
-T {weak sink, gate on the rail} 230 3045 0 0 0.2 0.2 {}
+T {weak sink, 0.3 to 0.5 uA with its gate on vref, so good falls within 0.2 us of a drop to 1 V} 230 3045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 3000 0 0 {name=MNGEN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2970 0 0 {name=l431 lab=gs}
 C {lab_pin.sym} 380 3000 0 0 {name=l432 lab=en}

@@ -78,3 +78,8 @@ C {lab_pin.sym} 20 -230 0 0 {name=l11 lab=bot}
 C {lab_pin.sym} -20 -200 0 0 {name=l12 lab=en}
 C {lab_pin.sym} 20 -170 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l14 lab=vss}
+T {speed-up capacitor} 1980 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -340 0 0 {name=C1 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -370 0 0 {name=l15 lab=tap}
+C {lab_pin.sym} 2000 -310 0 0 {name=l16 lab=avdd}
+T {1 pF against the units' 2.7 pF to the substrate, so the tap follows a 50 ns dip. Top plate on the tap.} 2030 -300 0 0 0.2 0.2 {}

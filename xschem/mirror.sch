@@ -163,52 +163,12 @@ C {lab_pin.sym} 2700 600 0 0 {name=l236 lab=en_b}
 C {lab_pin.sym} 2740 630 0 0 {name=l237 lab=pu8}
 C {lab_pin.sym} 2740 600 0 0 {name=l238 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 600 0 0 {name=M10_9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2900 570 0 0 {name=l239 lab=pu8}
-C {lab_pin.sym} 2860 600 0 0 {name=l240 lab=en_b}
-C {lab_pin.sym} 2900 630 0 0 {name=l241 lab=pu9}
-C {lab_pin.sym} 2900 600 0 0 {name=l242 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3040 600 0 0 {name=M10_10 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3060 570 0 0 {name=l243 lab=pu9}
-C {lab_pin.sym} 3020 600 0 0 {name=l244 lab=en_b}
-C {lab_pin.sym} 3060 630 0 0 {name=l245 lab=pu10}
-C {lab_pin.sym} 3060 600 0 0 {name=l246 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 600 0 0 {name=M10_11 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 570 0 0 {name=l247 lab=pu10}
-C {lab_pin.sym} 3180 600 0 0 {name=l248 lab=en_b}
-C {lab_pin.sym} 3220 630 0 0 {name=l249 lab=pu11}
-C {lab_pin.sym} 3220 600 0 0 {name=l250 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 600 0 0 {name=M10_12 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3380 570 0 0 {name=l251 lab=pu11}
-C {lab_pin.sym} 3340 600 0 0 {name=l252 lab=en_b}
-C {lab_pin.sym} 3380 630 0 0 {name=l253 lab=pu12}
-C {lab_pin.sym} 3380 600 0 0 {name=l254 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3520 600 0 0 {name=M10_13 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3540 570 0 0 {name=l255 lab=pu12}
-C {lab_pin.sym} 3500 600 0 0 {name=l256 lab=en_b}
-C {lab_pin.sym} 3540 630 0 0 {name=l257 lab=pu13}
-C {lab_pin.sym} 3540 600 0 0 {name=l258 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3680 600 0 0 {name=M10_14 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3700 570 0 0 {name=l259 lab=pu13}
-C {lab_pin.sym} 3660 600 0 0 {name=l260 lab=en_b}
-C {lab_pin.sym} 3700 630 0 0 {name=l261 lab=pu14}
-C {lab_pin.sym} 3700 600 0 0 {name=l262 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 600 0 0 {name=M10_15 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3860 570 0 0 {name=l263 lab=pu14}
-C {lab_pin.sym} 3820 600 0 0 {name=l264 lab=en_b}
-C {lab_pin.sym} 3860 630 0 0 {name=l265 lab=pu15}
-C {lab_pin.sym} 3860 600 0 0 {name=l266 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 600 0 0 {name=M10_16 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 570 0 0 {name=l267 lab=pu15}
-C {lab_pin.sym} 3980 600 0 0 {name=l268 lab=en_b}
-C {lab_pin.sym} 4020 630 0 0 {name=l269 lab=pu16}
-C {lab_pin.sym} 4020 600 0 0 {name=l270 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4160 600 0 0 {name=M10_17 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 570 0 0 {name=l271 lab=pu16}
-C {lab_pin.sym} 4140 600 0 0 {name=l272 lab=en_b}
-C {lab_pin.sym} 4180 630 0 0 {name=l273 lab=sense}
-C {lab_pin.sym} 4180 600 0 0 {name=l274 lab=avdd}
-T {weak pull-up, 0.18 uA, trips near a quarter of the bias} 1640 540 0 0 0.2 0.2 {}
-T {seventeen 0.3u x 10u units in series, which keep the current of one 0.15u x 100u device} 1640 510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2900 570 0 0 {name=l271 lab=pu8}
+C {lab_pin.sym} 2860 600 0 0 {name=l272 lab=en_b}
+C {lab_pin.sym} 2900 630 0 0 {name=l273 lab=sense}
+C {lab_pin.sym} 2900 600 0 0 {name=l274 lab=avdd}
+T {weak pull-up, about 0.35 uA, trips near half of the bias} 1640 540 0 0 0.2 0.2 {}
+T {nine 0.3u x 10u units in series: a longer stack charged sense too slowly on a 1 us ramp} 1640 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M12 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {sense low while off, so the inverter never floats} 840 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 570 0 0 {name=l61 lab=sense}

@@ -516,10 +516,63 @@ fast_hot). At the last decision o1 - d1 is 0 to 2 mV: on the schematic comp_ok r
 about 300 ns after eq falls, just inside the three resolve clocks, on the extracted core
 it is still low 400 ns after. Three more rows missed at typical on the extracted core:
 function case c (the 0.3 us dip to 2.8 V at 50.5 us did not restart the delay),
-release_delay (8.20 us against 8) and emi_zero_injection (12.96 nA against 1). No fix
-yet: the whole-monitor configuration still simulates the core's schematic. A [[cell]]
-entry named core, with schematic spice/core.spice and layout build/layout/core.gds,
-makes those benches simulate the extraction.
+release_delay (8.20 us against 8) and emi_zero_injection (12.96 nA against 1). The
+whole-monitor configuration now gives the core its layout, so every whole-monitor bench
+simulates the extraction. The next four notes mend the three misses other than the residual.
+
+## Divider tap lagged short dips
+
+Once the divider's units grew to 4980 um2 each, the string carried about 2.7 pF to the
+substrate (the area and edge capacitance of rhigh in the kit's model), and the tap followed
+the rail with a time constant near 0.4 us. In the function bench the 0.3 us dip to 2.8 V
+took the tap to 1.222 V instead of 1.12 V, so the comparator never saw it, on the schematic
+as on the extracted core. A 1 pF MIM capacitor from the tap to the rail (divider C1) now
+carries the fast part of a step. It was sized from runs of the divider alone at the three
+resistor corners. 150 ns into a 50 ns dip to 2.8 V the tap is 5 mV low to 12 mV high of
+0.4 times the rail, against 165 mV high without it. A 20 ns drop to 1.0 V undershoots by
+60 to 200 mV, which only speeds the trip. The cost is at wake. The tap floats to the rail
+while asleep and is still 3 to 34 mV high 3 us after en rises, against 1 to 3 mV before.
+It errs high, toward no reset.
+
+## Rail-low flag relied on coupling
+
+The 20 ns drop to 1.0 V (function case i) did not assert reset within 1 us on the extracted
+core. On the schematic, good fell with the rail through the gate capacitance of MNGOOD,
+whose gate was on the rail, and reached -0.29 V. The extraction adds 13 fF from good to vss
+and 7 fF to bd, which held good at 0.9 V, and MNGOOD (0.3/100 um with 1 V on its gate)
+took about 1 us to pull it down. The first attempt added 83 fF from good to the rail.
+good then stopped at 1.28 V, held by MPGOOD's drain junction above the 1.0 V rail, and the
+inverter on the rail still read it as high. MNGOOD now has its gate on vref and is
+0.5/20 um, so it sinks 0.28 to 0.46 uA at any rail level. In runs of the flag alone with
+30 fF on good (tt, ss and ff at -40 and 125 C), it trips at 1.95 to 2.13 V of rail and takes
+low up within 0.22 us of the start of a 20 ns drop to 1.0 V.
+
+## Start-up kick waited for its sense node
+
+On the extracted core the release after the 1 us ramp came 8.20, 8.40 and 8.60 us after
+the crossing at typical, slow_cold and fast_hot, against 7.70 us on the schematic at
+typical, because the bias came up 0.45 to 1.1 us later. The kick source turns on once sense
+rises, and sense was charged by seventeen 0.3/10 um PMOS in series. With its channel
+capacitance spread along it, the stack took sense up 1.6 us after the ramp began on the
+schematic and 2.1 us after it on the extracted core at fast_hot, and the kick then ran for
+only 0.15 us. The stack is nine units now (about 0.35 uA, so the kick stops once the
+output branch carries about a third of its current). On the extracted core the release
+after the 1 us ramp comes at 7.50, 7.80 and 7.40 us, and the bias start-up bench gives
+2.61 to 2.70 us over the corners.
+
+## Timer wiring coupled into the gate filter
+
+The emi bench's zero-injection run read 12.96 nA on the extracted core, against 0.06 nA on
+the schematic. The output gate filter node gf (7.4 MOhm and 2 pF, 15 us) had 5 fF of wiring
+to the bypass timer node t and 10 fF to sense. t falls by about 1.5 V after the bypass
+opens, which moved gf by a few millivolts, and the shift was still decaying in the quiet
+window. t and sense now keep a free track from other wires, like gf (under 1.4 fF to t,
+5.7 fF to sense, which stays low once the loop is up), and the run read 2.85 nA. The rest
+followed the rail. A 0.3 V rail step moves ib_cmp, which has 2.8 fF to gf, mostly within
+the output devices' row, and the shift that it leaves decays with the filter. The quiet
+window followed power-up and the injected one a rail excursion, so both windows now open
+10 us after the same excursion, a vfall ramp and the return to vrail. At typical on the
+extracted core the zero-injection run reads 0.13 nA and the injected run 3.2 nA.
 
 ## dvdd_alive drew current from the rail
 
