@@ -2,11 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and again later, by reviewers who
-saw only the requirements and the plan. The table keeps each failing case they showed,
-its severity, the fix taken into the design, and the test or run that covers it. The
-status column says what that test shows now. Figures name the run that made them: a
-``signoff sim`` of one bench at one corner, without mismatch unless it says samples, on
-the schematic.
+saw only the requirements and the plan. The first cut of the whole monitor was reviewed
+once it ran. Each table keeps the failing cases shown, their severity, the fix taken into
+the design, and the test or run that covers each one. The status column says what that
+test shows now. Figures name the run that made them: a ``signoff sim`` of one bench at
+one corner, without mismatch unless it says samples, on the schematic.
 
 First review
 ------------
@@ -86,7 +86,7 @@ First review
      - One run trims quietly, measures vfall and imon, injects with the code kept,
        measures again, then holds the rail at the quiet vfall + 50 mV for 50 periods.
      - emi bench
-     - met at typical: DC shift 10.1 nA, threshold shift 1.65 mV, no false reset (emi bench)
+     - not measured on the schematic since both windows were put at one rail level. The 10.1 nA of the earlier run was the rail step between the windows (10.04 nA with the injection off, emi bench)
    * - R9
      - serious
      - CI time: about 55 min with a 10 MHz clock and 250 PSP devices.
@@ -103,7 +103,7 @@ First review
        through an rppd resistor) sets the current that the trim DAC and the hysteresis
        copy.
      - comparator bench (hyst_mv, trim_lsb_mv) and trip bench at every corner
-     - met: 3.63 to 7.81 us over the three corners (release bench, schematic, no mismatch)0
+     - met for hysteresis: 18.7 to 22.7 mV at the comparator input at the four crossings of the ranges, -40 and 125 C (comparator bench). Trim step over temperature not measured
    * - R11
      - moderate
      - After long sleep at 125 C the filter capacitor drains, and recharging it from
@@ -111,7 +111,7 @@ First review
      - The filter node is isolated while off, and a start-up kick charges it at about
        60 uA until the output branch conducts, at power-up and on wake.
      - wake bench with the filter node drained to 0 V
-     - met: 3.63 to 7.81 us over the three corners (release bench, schematic, no mismatch)1
+     - met at typical: ready 1.43 to 1.53 us after enable, the filter node drained before the first wake (wake bench)
    * - R12
      - moderate
      - Enabled current reached 42 to 43 uA.
@@ -124,7 +124,7 @@ First review
      - A long, narrow pull-down against a PMOS whose gate is the rail, with a latch once
        alive.
      - supply_ok level recorded in the design notes
-     - met: 3.63 to 7.81 us over the three corners (release bench, schematic, no mismatch)3
+     - met: avdd_alive rises at 0.83 to 0.98 V over the three corners (supply_ok bench)
 
 Second review
 -------------
@@ -174,3 +174,186 @@ Second review
        hands over to the delay without a second qualification.
      - release bench with the 1 us ramp
      - met: 7.20 to 7.81 us for the 1 us ramp over the corners (release bench)
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole monitor (the schematic at commit 92432c4) was reviewed from its
+netlists, benches, ctrl and run logs, with short block runs and one clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 18 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - F0
+     - serious
+     - Whole-monitor runs stopped with "timestep too small" at switching events (3 of 33
+       trip runs and 1 of 3 emi runs in one clean-clone CI run). ctrl in Icarus could not
+       roll back, so it acted on analog steps that ngspice later rejected.
+     - No fix for the stops. Newton diverges at the internal bulk nodes of switch and
+       enable devices, and ngspice retries from the same NaN solution because it restores
+       nothing after a failed step. Three recorded attempts did not stop every run:
+
+       - ctrl as XSPICE digital primitives, the hysteresis current steered to a dummy
+         load, switch tails held low while disabled and NMOS-only calibration switches
+         (b2234e4)
+       - bench supplies through 1 Ohm and 100 pF, a sine clock straight into ctrl's
+         bridge and comparator logic gates 1 um long (7946524)
+       - steps held to 5 ns in every whole-monitor bench (e97a3c9)
+
+       The first removed every desync, because ngspice rolls the primitives back with the
+       analog solution. The rows of the benches whose runs still stop stand in the
+       pending list with reasons that start with "tool:", and each stopped run is
+       repeated by ``signoff sim`` with the step held to 2 ns as its stand-in.
+     - every run of the whole-monitor benches at every corner and sample, and the rows
+       trip_desyncs, emi_desyncs, release_desyncs, wake_desyncs, assert_desyncs,
+       function_desyncs and override_desyncs. A stopped run counts through its "tool:"
+       row and its 2 ns stand-in.
+     - STATUS-F0
+   * - F1
+     - serious
+     - A rail drop to 1.0 V within 20 ns starved the mirror and the comparator before the
+       pair could flip. out2 had no pull-down without bias, comp_ok sagged with the rail
+       and still read high through ls_down, and avdd_alive only fell at 0.23 to 0.67 V.
+     - A rail-low flag that needs no bias forces comp_ok low below 1.83 to 2.14 V of rail.
+       MPGOOD, with its gate on vref, holds node good high only while avdd is more than a
+       threshold above vref, and a long NMOS with its gate on the rail pulls it down
+       otherwise.
+     - assert bench, drops to 1.0 and 1.3 V in 20 and 200 ns held 10 us (row
+       drop_assert). function bench check i (rows function_typical and
+       function_corners)
+     - STATUS-F1
+   * - F2
+     - serious
+     - Disabled current over 200 nA. The gate cell's own clock inverters toggled with the
+       gate closed, and the ratioed dvdd_alive stage drew 53 to 84 nA from the rail. The
+       supply bench had never run.
+     - The clock is held high ahead of the gate cell while en and en_a are both low.
+       dvdd_alive comes from a latch on the rail with no static path. The supply bench
+       runs ctrl's synthesised netlist on the kit's cells.
+     - supply bench at typical, rail at 2.7, 3.3 and 3.6 V (rows supply_enabled and
+       supply_disabled)
+     - STATUS-F2
+   * - F3
+     - serious
+     - Release after a 1 us ramp at slow_cold came 7.81 us after the crossing without
+       mismatch, against 8 us, and no run covered mismatch. After a last search bit of 0,
+       comp_ok could still read low once cal fell, which the brown-out capture took as a
+       brown-out, and ctrl qualified comp_ok again.
+     - The capture mask now covers two clocks after cal falls as well as the search
+       itself (cal_mask, from one flop), to let the last decision settle. The delay is
+       unchanged.
+     - release bench, 1 us ramp at slow_cold over 10 mismatch samples (row
+       release_fast_ramp)
+     - STATUS-F3
+   * - F4
+     - serious
+     - The emi bench read its quiet window at 3.3 V and its injected window at 3.12 V, so
+       its DC shift (10.04 nA with the injection off) was the rail step. The figure came
+       from imon, a scaled copy behind a second mirror, and the false-reset count read 0
+       when rst_n had never been released.
+     - Both windows are at vrail. imon copies the comparator's tail at four times the
+       mirror's comparator output, and its figures are divided by four. The run fails
+       when rst_n is low where the hold begins.
+     - emi bench with the injection off at typical (row emi_zero_injection)
+     - STATUS-F4
+   * - F5
+     - serious
+     - With trim_ovr dropped before any search had completed, code 0 stayed in use with
+       ready high. The clock gate ignored trim_ovr, so no search ran until the next
+       brown-out.
+     - A change of trim_ovr opens the clock gate. A monitor that is neither calibrated
+       nor overridden goes from DELAY or RUN back to WAIT, which drops rel and asserts
+       reset, and the search runs from there.
+     - override bench, trim_ovr high from power-up and dropped in RUN (rows override_drop
+       and override_desyncs)
+     - STATUS-F5
+   * - F6
+     - moderate
+     - Statuses disagreed with the runs. R10, R11 and R13 carried a copied release figure,
+       and the README, the pending list and this table gave different ranges for one
+       row. Every trimmed offset that finished at typical was negative.
+     - The statuses of R10, R11 and R13 are rewritten from the design notes, and every
+       status names the run it comes from or reads "not measured". Three fixed units on
+       o1 during calibration centre the residual (F11).
+     - trip bench over the mismatch samples at every corner (rows offset_trimmed and
+       trim_residual)
+     - STATUS-F6
+   * - F7
+     - serious
+     - At 1 MHz the mirror's outputs followed their gate, which the follower drives from
+       the filtered input node. With 5 uA at 1 MHz on the 10 uA input, 15.9% of the
+       output current was ripple.
+     - The outputs take their gate through an 8 MOhm rhigh resistor with 2 pF at the
+       output gates, a pole near 10 kHz. The input node and the loop are unchanged. A
+       minimum NMOS switch bypasses the resistor and precharges the output gates after
+       every enable, at power-up and on wake.
+     - mirror_emi bench (rows mirror_ripple and mirror_dc_shift), mirror_loop
+       (mirror_stability), startup (bias_startup) and wake (wake_time). core_emi on the
+       drawn core (core_mirror_dc_shift)
+     - STATUS-F7
+   * - F8
+     - moderate
+     - With the rail at 0 V, vref fed about 27 uA into a calibration switch, because the
+       drain junction of its PMOS, whose well sat on the rail, conducted.
+     - The calibration switches on gp are NMOS alone. Their gates swing to the rail,
+       which lets them pass 1.2 V from a rail of 2.7 V.
+     - trip bench, vref's load at 10 ns with the rail at 0 V (row vref_load_unpowered)
+     - STATUS-F8
+   * - F9
+     - moderate
+     - CI took about 38 minutes against the 30-minute aim.
+     - The supply bench, whose runs had reached the 30-minute limit, takes under 4 minutes
+       a run (F12). The whole-monitor benches ramp slowly only near the trips.
+     - CI wall time in the README
+     - STATUS-F9
+   * - F10
+     - moderate
+     - The comparator and delay schematics were printed by scripts from device tables,
+       and the schematic was not the source that a designer edits.
+     - The scripts are gone, and the .sch files are the sources.
+     - schematics test (each block netlists to a subcircuit, and the levels above connect
+       every port)
+     - STATUS-F10
+   * - F11
+     - moderate
+     - The search left about one step of residual, always of one sign, and the divider's
+       mismatch, which the calibration cannot see, set most of the threshold's spread
+       (0.12% of ratio at 1 sigma). Together they left little margin on the ±15 mV
+       stretch row.
+     - Each divider unit is two strings of two rhigh pieces (w=2.72u l=458u). A
+       600-sample Monte Carlo of the divider alone gives a ratio spread of 0.041%
+       against 0.117% for the old units. Three fixed units on o1 during calibration and
+       DAC units of 8 um2 centre the residual. After three attempts trim_residual is still
+       missed, with one sample at +1.05 step in the best of them.
+     - trip bench, residual from vfall and the divider ratio in steps measured at codes 16
+       and 17, over the samples at every corner (row trim_residual). The divider's Monte
+       Carlo in the design notes
+     - STATUS-F11
+   * - F12
+     - moderate
+     - The supply bench never finished. Its runs reached signoff's 30-minute limit, while
+       the pending list said they stopped in the first microsecond.
+     - The supplies are ideal at the pins, the clock is an explicit PWL at 10 MHz over the
+       enabled and disabled windows and 1 MHz elsewhere, and a 60 MHz sine on a bench capacitor paces the
+       power-up. ctrl stays on the kit's cells, and a run takes under 4 minutes. The
+       supply rows are off the pending list.
+     - supply bench at 2.7, 3.3 and 3.6 V (rows supply_enabled and supply_disabled)
+     - STATUS-F12
+   * - F13
+     - serious
+     - ``make typical`` failed on a fresh clone. It ran the trip bench with its mismatch
+       samples, some runs stopped, and make ended before the release bench without a
+       release time.
+     - ``make typical`` runs the trip, release, wake, assert, emi and function benches once
+       each at typical without mismatch samples (``--samples 0``), side by side. It prints
+       every log and then returns their combined status.
+     - ``make typical`` on a fresh clone (exit 0 with the figures printed, wall time in the
+       design notes)
+     - STATUS-F13
