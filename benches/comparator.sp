@@ -20,17 +20,18 @@ vtap tap_src 0 pwl(0 1.25 3u 1.25 4u 1.1884 10u 1.1764 10.5u 1.1764 11.5u 1.25 1
 rtap tap_src tap 240k
 
 * trim code: 16, 0 from 3 us, 31 from 10.2 us, 16 from 19.2 us,
-* then 31, 15, 0, 17 around the two equalize pulses
+* then 31, 17, 0, 18 around the two equalize pulses
+* The three fixed units on o1 during calibration put the balance between codes 17 and 18.
 vtrim4 trim4_src 0 pwl(0 {vrail} 3u {vrail} 3.001u 0 10.2u 0 10.201u {vrail}
-+ 39.05u {vrail} 39.051u 0 42.05u 0 42.051u {vrail})
++ 41u {vrail} 41.001u 0 42.05u 0 42.051u {vrail})
 vtrim3 trim3_src 0 pwl(0 0 10.2u 0 10.201u {vrail} 19.2u {vrail} 19.201u 0
-+ 38u 0 38.001u {vrail} 41u {vrail} 41.001u 0)
++ 38u 0 38.001u {vrail} 39.05u {vrail} 39.051u 0)
 vtrim2 trim2_src 0 pwl(0 0 10.2u 0 10.201u {vrail} 19.2u {vrail} 19.201u 0
-+ 38u 0 38.001u {vrail} 41u {vrail} 41.001u 0)
++ 38u 0 38.001u {vrail} 39.05u {vrail} 39.051u 0)
 vtrim1 trim1_src 0 pwl(0 0 10.2u 0 10.201u {vrail} 19.2u {vrail} 19.201u 0
-+ 38u 0 38.001u {vrail} 41u {vrail} 41.001u 0)
++ 38u 0 38.001u {vrail} 39.05u {vrail} 39.051u 0 42.05u 0 42.051u {vrail})
 vtrim0 trim0_src 0 pwl(0 0 10.2u 0 10.201u {vrail} 19.2u {vrail} 19.201u 0
-+ 38u 0 38.001u {vrail} 41u {vrail} 41.001u 0 42.05u 0 42.051u {vrail})
++ 38u 0 38.001u {vrail} 41u {vrail} 41.001u 0)
 rtrim4 trim4_src trim4 1k
 rtrim3 trim3_src trim3 1k
 rtrim2 trim2_src trim2 1k

@@ -13,13 +13,16 @@
 * en rises at t_en and falls at t_off. The clock runs at 1 MHz from t_en, at 10 MHz over the
 * enabled window (t_on to t_sleep), at 1 MHz while the disabled monitor settles and at 10 MHz
 * over the disabled window (t_dis to t_end). The slow stretches shorten the run.
-.param t_en=1.1u t_on=25.1u t_off=25.8u t_sleep=26.1u t_dis=28.1u t_end=28.8u
+* The disabled window opens 22 us after en falls, because the divider's string takes about
+* 15 us to float up to the rail once its switch opens.
+.param t_en=1.1u t_on=25.1u t_off=25.8u t_sleep=26.1u t_dis=48.1u t_end=48.8u tmax=50n
 .csparam vdd=vdd
 .csparam t_en=t_en
 .csparam t_on=t_on
 .csparam t_sleep=t_sleep
 .csparam t_dis=t_dis
 .csparam t_end=t_end
+.csparam tmax=tmax
 
 * supplies
 * The supplies are ideal at the pins. Behind a source resistance, the Newton overshoot of the
@@ -122,22 +125,22 @@ end
 alter @vclk[pwl] = corners
 
 save i(vavdd) i(vdvdd) i(viref) v(rst_n) v(xdut.en_a) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
-tran 50n 28.8u
+tran 50n 48.8u 0 $&tmax
 
 * states at the start of the enabled window and the end of the disabled one
 meas tran rst_on find v(rst_n) at=25.3u
 meas tran en_a_on find v(xdut.en_a) at=25.3u
-meas tran en_a_off find v(xdut.en_a) at=28.8u
+meas tran en_a_off find v(xdut.en_a) at=48.8u
 meas tran b4_on find v(trim_out4) at=25.3u
 meas tran b3_on find v(trim_out3) at=25.3u
 meas tran b2_on find v(trim_out2) at=25.3u
 meas tran b1_on find v(trim_out1) at=25.3u
 meas tran b0_on find v(trim_out0) at=25.3u
-meas tran b4_off find v(trim_out4) at=28.8u
-meas tran b3_off find v(trim_out3) at=28.8u
-meas tran b2_off find v(trim_out2) at=28.8u
-meas tran b1_off find v(trim_out1) at=28.8u
-meas tran b0_off find v(trim_out0) at=28.8u
+meas tran b4_off find v(trim_out4) at=48.8u
+meas tran b3_off find v(trim_out3) at=48.8u
+meas tran b2_off find v(trim_out2) at=48.8u
+meas tran b1_off find v(trim_out1) at=48.8u
+meas tran b0_off find v(trim_out0) at=48.8u
 let code_on = 16*(b4_on gt 0.6) + 8*(b3_on gt 0.6) + 4*(b2_on gt 0.6) + 2*(b1_on gt 0.6) + (b0_on gt 0.6)
 let code_off = 16*(b4_off gt 0.6) + 8*(b3_off gt 0.6) + 4*(b2_off gt 0.6) + 2*(b1_off gt 0.6) + (b0_off gt 0.6)
 
@@ -145,9 +148,9 @@ let code_off = 16*(b4_off gt 0.6) + 8*(b3_off gt 0.6) + 4*(b2_off gt 0.6) + 2*(b
 meas tran ia_on avg i(vavdd) from=25.3u to=25.8u
 meas tran id_on avg i(vdvdd) from=25.3u to=25.8u
 meas tran ir_on avg i(viref) from=25.3u to=25.8u
-meas tran ia_off avg i(vavdd) from=28.3u to=28.8u
-meas tran id_off avg i(vdvdd) from=28.3u to=28.8u
-meas tran ir_off avg i(viref) from=28.3u to=28.8u
+meas tran ia_off avg i(vavdd) from=48.3u to=48.8u
+meas tran id_off avg i(vdvdd) from=48.3u to=48.8u
+meas tran ir_off avg i(viref) from=48.3u to=48.8u
 let i_enabled_ua = (ir_on - ia_on - id_on)*1e6
 let i_disabled_na = (ir_off - ia_off - id_off)*1e9
 print code_on code_off i_enabled_ua i_disabled_na

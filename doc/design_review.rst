@@ -215,20 +215,20 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        trip_desyncs, emi_desyncs, release_desyncs, wake_desyncs, assert_desyncs,
        function_desyncs and override_desyncs. A stopped run counts through its "tool:"
        row and its 2 ns stand-in.
-     - STATUS-F0
+     - open: 6 runs of the full run at b62cf43 stopped (trip slow_cold sample 3, emi and wake at slow_cold, release slow_cold samples 4 and 6, supply at 2.7 V) and stand as tool rows with 2 ns stand-ins. Every run that finished printed 0 desyncs.
    * - F1
      - serious
      - A rail drop to 1.0 V within 20 ns starved the mirror and the comparator before the
        pair could flip. out2 had no pull-down without bias, comp_ok sagged with the rail
        and still read high through ls_down, and avdd_alive only fell at 0.23 to 0.67 V.
-     - A rail-low flag that needs no bias forces comp_ok low below 1.83 to 2.14 V of rail.
+     - A rail-low flag that needs no bias forces comp_ok low below 1.95 to 2.13 V of rail.
        MPGOOD, with its gate on vref, holds node good high only while avdd is more than a
-       threshold above vref, and a long NMOS with its gate on the rail pulls it down
-       otherwise.
+       threshold above vref, and MNGOOD, also with its gate on vref, sinks 0.3 to 0.5 uA
+       at any rail level, so good falls within 0.22 us of a drop to 1.0 V.
      - assert bench, drops to 1.0 and 1.3 V in 20 and 200 ns held 10 us (row
        drop_assert). function bench check i (rows function_typical and
        function_corners)
-     - STATUS-F1
+     - met: no drop missed, assertion 0.27 to 0.48 us at the three corners on the extracted core (the full run at b62cf43)
    * - F2
      - serious
      - Disabled current over 200 nA. The gate cell's own clock inverters toggled with the
@@ -239,7 +239,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        runs ctrl's synthesised netlist on the kit's cells.
      - supply bench at typical, rail at 2.7, 3.3 and 3.6 V (rows supply_enabled and
        supply_disabled)
-     - STATUS-F2
+     - partly met: 23.5 and 24.0 uA enabled, 38.4 and 38.5 nA disabled at 3.3 and 3.6 V (supply bench on the released commit). The 2.7 V run stopped (tool row), stand-in SI_SUP
    * - F3
      - serious
      - Release after a 1 us ramp at slow_cold came 7.81 us after the crossing without
@@ -251,18 +251,18 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        unchanged.
      - release bench, 1 us ramp at slow_cold over 10 mismatch samples (row
        release_fast_ramp)
-     - STATUS-F3
+     - open: 8 of 10 samples at 4.40 to 7.90 us, samples 4 and 6 stopped (tool row), stand-ins SI_REL (the full run at b62cf43)
    * - F4
      - serious
      - The emi bench read its quiet window at 3.3 V and its injected window at 3.12 V, so
        its DC shift (10.04 nA with the injection off) was the rail step. The figure came
        from imon, a scaled copy behind a second mirror, and the false-reset count read 0
        when rst_n had never been released.
-     - Both windows are at vrail. imon copies the comparator's tail at four times the
-       mirror's comparator output, and its figures are divided by four. The run fails
-       when rst_n is low where the hold begins.
+     - Both windows are at vrail and open 10 us after the same rail excursion. imon copies
+       the comparator's tail at four times the mirror's comparator output, and its figures
+       are divided by four. The run fails when rst_n is low where the hold begins.
      - emi bench with the injection off at typical (row emi_zero_injection)
-     - STATUS-F4
+     - met: 0.126 nA with the injection off at typical on the extracted core (the full run at b62cf43)
    * - F5
      - serious
      - With trim_ovr dropped before any search had completed, code 0 stayed in use with
@@ -273,7 +273,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        reset, and the search runs from there.
      - override bench, trim_ovr high from power-up and dropped in RUN (rows override_drop
        and override_desyncs)
-     - STATUS-F5
+     - met at the three corners (the full run at b62cf43)
    * - F6
      - moderate
      - Statuses disagreed with the runs. R10, R11 and R13 carried a copied release figure,
@@ -284,7 +284,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        o1 during calibration centre the residual (F11).
      - trip bench over the mismatch samples at every corner (rows offset_trimmed and
        trim_residual)
-     - STATUS-F6
+     - every status here names its run. The residual is still missed (F11)
    * - F7
      - serious
      - At 1 MHz the mirror's outputs followed their gate, which the follower drives from
@@ -297,7 +297,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - mirror_emi bench (rows mirror_ripple and mirror_dc_shift), mirror_loop
        (mirror_stability), startup (bias_startup) and wake (wake_time). core_emi on the
        drawn core (core_mirror_dc_shift)
-     - STATUS-F7
+     - met: ripple 0.080 to 0.215%, DC shift 3.2 to 3.7 nA, phase margin 98.8 to 99.2 deg, start-up 2.61 to 2.70 us (the full run at b62cf43). 0.13 to 0.30 nA on the extracted core (core run at b62cf43)
    * - F8
      - moderate
      - With the rail at 0 V, vref fed about 27 uA into a calibration switch, because the
@@ -305,14 +305,14 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - The calibration switches on gp are NMOS alone. Their gates swing to the rail,
        which lets them pass 1.2 V from a rail of 2.7 V.
      - trip bench, vref's load at 10 ns with the rail at 0 V (row vref_load_unpowered)
-     - STATUS-F8
+     - met: 0.083 to 0.087 uA at the three corners (the full run at b62cf43)
    * - F9
      - moderate
      - CI took about 38 minutes against the 30-minute aim.
      - The supply bench, whose runs had reached the 30-minute limit, takes under 4 minutes
        a run (F12). The whole-monitor benches ramp slowly only near the trips.
      - CI wall time in the README
-     - STATUS-F9
+     - missed: CI_MINUTES minutes (final CI run, README)
    * - F10
      - moderate
      - The comparator and delay schematics were printed by scripts from device tables,
@@ -320,7 +320,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - The scripts are gone, and the .sch files are the sources.
      - schematics test (each block netlists to a subcircuit, and the levels above connect
        every port)
-     - STATUS-F10
+     - met: the schematics test passes (pytest in the final CI run)
    * - F11
      - moderate
      - The search left about one step of residual, always of one sign, and the divider's
@@ -335,17 +335,17 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - trip bench, residual from vfall and the divider ratio in steps measured at codes 16
        and 17, over the samples at every corner (row trim_residual). The divider's Monte
        Carlo in the design notes
-     - STATUS-F11
+     - missed: -2.10 to +4.14 steps over the 29 samples that finished on the extracted core. Threshold 2.9936 to 3.0103 V (the full run at b62cf43)
    * - F12
      - moderate
      - The supply bench never finished. Its runs reached signoff's 30-minute limit, while
        the pending list said they stopped in the first microsecond.
      - The supplies are ideal at the pins, the clock is an explicit PWL at 10 MHz over the
        enabled and disabled windows and 1 MHz elsewhere, and a 60 MHz sine on a bench capacitor paces the
-       power-up. ctrl stays on the kit's cells, and a run takes under 4 minutes. The
-       supply rows are off the pending list.
+       power-up. ctrl stays on the kit's cells. The disabled window opens 22 us after en
+       falls, once the divider's string has floated up to the rail.
      - supply bench at 2.7, 3.3 and 3.6 V (rows supply_enabled and supply_disabled)
-     - STATUS-F12
+     - open: the 3.3 and 3.6 V runs finish in about 5 minutes each on the extracted core. The 2.7 V run stopped at 0.52 us (tool row) (supply bench on the released commit)
    * - F13
      - serious
      - ``make typical`` failed on a fresh clone. It ran the trip bench with its mismatch
@@ -356,4 +356,4 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        every log and then returns their combined status.
      - ``make typical`` on a fresh clone (exit 0 with the figures printed, wall time in the
        design notes)
-     - STATUS-F13
+     - MAKE_TYPICAL

@@ -45,7 +45,7 @@ GROUPS = [
     ("long_p", 11, "mirror: " + " ".join(f"M10_{k}" for k in range(1, 10)) + " cmp: MPBPU"),
 ]
 
-# first-stage and second-stage outputs and the mirror gates, kept a free track away from other wires
+# stage outputs, mirror gates, and the timer and sense nodes that swing beside gf, kept a free track from other wires
 QUIET = {"cmp.d1", "cmp.o1", "cmp.out2", "nb", "mirror.gf", "mirror.t", "mirror.sense"}
 NEAR = {"cmp.out2", "cmp.o1", "cmp.d1"}
 

@@ -32,34 +32,57 @@ interference on the bias input out of the bias currents.
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet), without mismatch unless samples
-are named. The run that made each one is named in the last column: "full run" is
-`signoff run signoff/monitor.toml` on a clean clone of this repository on 2026-12-25,
-and "bench" is `signoff sim` of that bench alone at the corners given, during design.
+![Layout of the core](doc/core_layout.png)
 
-| row | limit | result | run |
-|---|---|---|---|
-| falling threshold after trim | 2.975 to 3.025 V | 2.9896 to 3.0013 V (typical and slow_cold, 16 of 20 mismatch samples) | full run; some runs stop, see below |
-| hysteresis | 30 to 70 mV | 44.9 to 51.8 mV over the corners | full run |
-| mirror DC shift, 5 uA at 1 MHz | under 50 nA (20 nA stretch) | 10.1 nA at typical | emi bench |
-| mirror output ripple, 5 uA at 1 MHz, block alone | under 1% | 0.080 to 0.215% over the corners | mirror_emi bench |
-| mirror output DC shift, 5 uA at 1 MHz, block alone | under 50 nA | 3.2 to 3.7 nA over the corners | mirror_emi bench |
-| falling threshold shift with injection | under 5 mV | 0.7 to 1.7 mV over the corners | full run |
-| false resets at vfall + 50 mV with injection | 0 | 0 at typical | emi bench |
-| release after the rising crossing | 3 to 8 us | 3.6 to 7.9 us over the corners, 10 us, 5 mV/us and 1 us ramps | full run and release bench |
-| wake from enable | under 3 us | 1.4 to 1.7 us over the corners | full run |
-| trim kept through sleep | kept | kept at every corner that ran | full run |
-| reset assertion, 100 mV step | under 1 us | 0.23 to 0.28 us over the corners | full run |
-| supply current enabled / disabled | 45 uA / 200 nA | 23.9 to 34.3 uA / 41.9 to 43.8 nA at typical, rail at 2.7, 3.3 and 3.6 V | supply bench |
-| whole sequence (function) | ok | ok at the three corners | full run |
-| mirror phase margin | over 45 deg | 98.8 to 99.2 deg over the corners, rail at 2.7 and 3.6 V | mirror_loop bench |
-| bias start-up after a 1 us ramp | under 5 us | 2.7 to 2.8 us over the corners | startup bench |
-| comparator resolution, 1 mV | under 300 ns | 69 to 126 ns over the corners | full run |
-| model, logic bench, flow | | not built | listed |
+The core (mirror and comparator, 0.110 mm2 of drawn area with its capacitors) is drawn by
+`layout/core.py`, passes the kit's KLayout DRC and LVS, and is extracted for every
+whole-monitor bench. The divider, delay, level shifters, supply_ok and ctrl are
+simulated from their schematics. Figures without a sample count are from the nominal
+run at each corner. "Full run" is `signoff run signoff/monitor.toml` of 2026-12-26 at
+commit b62cf43 (the design as released; later commits changed two benches, one row and
+the documents). "Core run" is `signoff run signoff/core.toml` at the same commit.
+"Bench" names a `signoff sim` of one bench on the released commit, and "stand-in" the
+repeat of a stopped run with the step held to 2 ns (see below).
 
-Some runs of the whole-monitor benches stop with "timestep too small" at a switching
-event, so their rows stand in `signoff/pending` until every run goes through. The design
-notes have the details.
+| row | limit | typical | slow_cold | fast_hot | netlist | run |
+|---|---|---|---|---|---|---|
+| falling threshold after trim, 10 samples | 2.975 to 3.025 V | 2.9950 to 3.0036 V | 2.9956 to 3.0036 V (9 of 10), sample 3 SI_TRIP | 2.9936 to 3.0103 V | extracted core | full run, stand-in |
+| hysteresis | 30 to 70 mV | 50.4 mV | 54.7 mV | 48.1 mV | extracted core | full run |
+| mirror DC shift, 5 uA at 1 MHz | under 50 nA (20 nA stretch) | 3.23 nA | SI_EMI_DC | 3.14 nA | extracted core | full run, stand-in |
+| threshold shift with injection | under 5 mV | 0.033 mV | SI_EMI_SHIFT | 0.024 mV | extracted core | full run, stand-in |
+| false resets at vfall + 50 mV with injection | 0 | 0 | SI_EMI_FR | 0 | extracted core | full run, stand-in |
+| release after the rising crossing (10 us, 5 mV/us and 1 us ramps) | 3 to 8 us | 3.98 to 7.50 us | 4.21 to 7.80 us | 3.61 to 7.30 us | extracted core | full run |
+| release after a 1 us ramp, 10 samples | 3 to 8 us | | 4.40 to 7.90 us (8 of 10), samples 4 and 6 SI_REL | | extracted core | full run, stand-in |
+| wake from enable | under 3 us | 2.02 to 2.12 us | SI_WAKE | 2.13 to 2.33 us | extracted core | full run, stand-in |
+| trim kept through sleep, no reset | kept, 0 | kept, 0 | SI_WAKE_KEPT | kept, 0 | extracted core | full run, stand-in |
+| reset assertion, 100 mV step | under 1 us | 0.358 us | 0.270 us | 0.479 us | extracted core | full run |
+| drops to 1.0 and 1.3 V in 20 and 200 ns | reset within 1 us | 4 of 4 | 4 of 4 | 4 of 4 | extracted core | full run |
+| supply current enabled, rail 2.7 / 3.3 / 3.6 V | 45 uA | SI_SUP_EN / 23.5 / 24.0 uA | | | extracted core | supply bench, stand-in |
+| supply current disabled, rail 2.7 / 3.3 / 3.6 V | 200 nA | SI_SUP_DIS / 38.4 / 38.5 nA | | | extracted core | supply bench, stand-in |
+| whole sequence (function) | ok | ok | missed (see below) | ok | extracted core | full run |
+| mirror phase margin, rail 2.7 and 3.6 V | over 45 deg | 99.0 to 99.2 deg | 98.8 to 99.0 deg | 99.0 to 99.2 deg | mirror schematic | full run |
+| bias start-up after a 1 us ramp | under 5 us | 2.61 us | 2.67 us | 2.70 us | mirror schematic | full run |
+| mirror output ripple, 5 uA at 1 MHz, block alone | under 1% | 0.126% | 0.080% | 0.215% | mirror schematic | full run |
+| mirror output DC shift, block alone | under 50 nA | 3.73 nA | 3.62 nA | 3.23 nA | mirror schematic | full run |
+| core DC shift, rail 2.7 and 3.6 V | under 50 nA | 0.23 and 0.30 nA | 0.26 and 0.28 nA | 0.13 and 0.15 nA | extracted core | core run |
+| comparator resolution, codes around balance | under 300 ns | 195 ns | 156 ns | 240 ns | comparator schematic | comparator bench |
+| delay block | 2.8 to 3.8 us | 3.19 us | 3.48 us | 2.90 us | delay schematic | full run |
+| search residual, 10 samples | within 0.75 step | -1.87 to 1.57 | -1.56 to 1.36 (9 of 10) | -2.10 to 4.14 | extracted core | full run |
+| vref load, rail at 0 V | under 0.1 uA | 0.085 uA | 0.083 uA | 0.087 uA | extracted core | full run |
+| model, logic bench, flow | | not built | | | | listed |
+
+The core alone passes DRC with zero errors in the kit's deck and matches in signoff's LVS
+and in the kit's KLayout LVS. The core run ends in SIGNOFF PASS.
+
+Six runs of the full run stopped with "timestep too small" at a switching event: trip
+slow_cold sample 3, emi and wake at slow_cold, release slow_cold samples 4 and 6, and
+supply at 2.7 V. ngspice 45 restores nothing after a failed step, and the kit's OSDI PSP
+models evaluate at the NaN iterate, so the retries fail too. The rows of those runs stand
+in `signoff/pending` with reasons that start with "tool:", and each stopped run is repeated
+with the step held to 2 ns as its stand-in. The function run at slow_cold released reset
+after the first power-up but never again after the 1 us brown-out at 36 us, and the search
+residual spreads over more than a step, so both rows are listed as missed. The design notes
+give the details.
 
 ## Use
 
@@ -73,11 +96,12 @@ Run the whole monitor at the typical corner and print its thresholds and release
 
     make typical
 
-Pass the tests, as CI does (netlists, ctrl's builds, pytest, and `signoff run` on each
+Pass the tests, as CI does (netlists, ctrl's builds, the core's layout, pytest, the kit's
+DRC and LVS decks and the project's own layout rules on the core, and `signoff run` on each
 configuration in `signoff/`):
 
     make test
 
 `make sim BENCH=trip CORNER=slow_cold` runs one bench at one corner.
 
-CI (`.ci/run`) took 2251 s (about 38 minutes) of wall time on this 8-core machine in the last full run of 2026-12-25, which ended in SIGNOFF OPEN. The specification aims at 30 minutes.
+CI_TIME_LINE

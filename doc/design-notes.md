@@ -258,6 +258,17 @@ benches whose runs still stop stand on the pending list with reasons that start 
 "tool:", and every stopped run is repeated by `signoff sim` with the step held to 2 ns
 (`--at tmax=2n`) as its stand-in.
 
+With the extracted core in every whole-monitor bench, the full run of 2026-12-26 at
+b62cf43 (`signoff run signoff/monitor.toml -j 8`) stopped in 6 runs: trip slow_cold
+sample 3 at 9.42 us, emi at slow_cold at 69.6 us, wake at slow_cold at 73.0 us, release
+slow_cold samples 4 and 6 at 15.7 and 96.4 us, and supply at 2.7 V at 0.52 us (trouble
+with the bench's reference diode node pd, while the rail ramps). The other 77 runs went
+through. Every whole-monitor run that printed its desync count printed 0, and the
+function run at slow_cold printed none (see the note on it below). The stand-ins, each a `signoff sim` of the
+stopped run with `--at tmax=2n` on the released commit, gave:
+
+STANDIN_TABLE
+
 ## Hysteresis switch interrupted its current
 
 MNHSW switched the hysteresis current onto d1 and cut it off otherwise, so kh fell to
@@ -616,3 +627,62 @@ and at 1 MHz elsewhere, and a run takes about 3000 time points and under 4 minut
 the rail at 2.7 V the monitor stays in WAIT below its threshold, with its clock gate open,
 and the flops clocking at 10 MHz draw 10 uA from the core supply, 34.3 uA in all against
 24 uA once released.
+
+## Comparator bench codes around the old balance
+
+The comparator bench reads its resolution time after two equalize pulses, at codes that
+sit one step either side of the balance with the inputs shorted by cal. The three fixed
+units that calibration adds on o1 moved that balance from code 16 to between 17 and 18,
+so the bench's code 17 kept comp_ok high for the whole window and it printed its window
+length, 1500 ns, at every corner. This went unseen until the full run at b62cf43, and the
+commit before the extracted core gave the same 1500 ns. The bench now uses codes 17 and 18,
+no more than one step from the balance on either side, and reads 195, 156 and 240 ns at
+typical, slow_cold and fast_hot (comparator bench on the released commit).
+
+## Disabled current read while the divider floated up
+
+The supply bench read the disabled current 2.3 us after en fell. With the divider's switch
+open, its string floats up to the rail through about 0.7 MOhm into its own 2.7 pF to the
+substrate and the tap's 1 pF, so the rail still carried 0.43 uA then (0.56 uA with the
+speed-up capacitor, divider alone at typical), and the bench printed 625 to 811 nA on the
+extracted core. The divider's current falls to 1 nA within 10 us. The disabled window now
+opens 22 us after en falls, and the bench reads 38.4 and 38.5 nA with the rail at 3.3 and
+3.6 V (supply bench on the released commit), close to the 35 nA of an operating point with
+en low.
+
+## Search residual on the extracted core
+
+Over the 29 mismatch samples that finished on the extracted core in the full run at
+b62cf43, the residual runs from -2.10 to +4.14 steps. The nominal runs give -0.63, -0.63
+and -0.73 at typical, slow_cold and fast_hot. At fast_hot sample 5 the search kept code 24
+and the falling trip came at 3.0103 V, one bit decided wrongly, which is the comparator
+still unresolved at the read (see the note on the drawn core). The threshold stays within
+2.9936 to 3.0103 V. The trim_residual row now covers the samples, which is what it was
+meant to judge, and stands on the pending list with this figure after its three recorded
+attempts.
+
+## Function run at slow_cold lost en_a after a brown-out
+
+In the full run at b62cf43 the function run at slow_cold released reset after power-up
+(check a), but after the 1 us brown-out to 2.5 V at 36 us ctrl held en_a low, with en high
+and por_n high, for the rest of the run. The divider and the comparator stayed powered
+down, comp_ok stayed low and reset was never released again, so checks b to i failed.
+A repeat of the run to 36.6 us with ctrl's digital nodes printed shows the cause.
+comp_ok fell 1.4 ns before a rising edge of the gated clock, and the brown-out capture
+cleared intact asynchronously in between. The next-state logic, which reads intact, had
+not settled at the edge, so the state register, which Yosys had recoded one-hot, lost its
+RUN bit without setting another and held a code that no state decodes. From that code the
+next-state logic never leaves, en_a (the next state is not SLEEP) reads low, and with the
+comparator off comp_ok never returns. It is a race in ctrl between the asynchronous capture
+and the synchronous sequence. The fix is for the next-state logic to read a copy of intact
+registered on the clock, and for the state register to recover from an illegal code.
+The typical and fast_hot runs passed every check. No fix is in the released
+design, and function_corners stands on the pending list as missed at slow_cold.
+
+## Release without a new search after a rail loss
+
+In release slow_cold sample 8 of the full run at b62cf43, reset came 4.40 us after the
+1 us ramp that follows 5 us with the rail at 0 V, against 7.70 to 7.90 us in the other
+samples that finished. That is about what the delay takes alone, as if ctrl had kept its
+calibration through the rail loss and run no search. Its rows are met, and the cause has
+not been traced.
