@@ -28,7 +28,7 @@ First review
      - Search at five clocks a bit (2.5 us), delay of 3.0 to 4.0 us with its threshold
        from vref, both synchronisers in the budget.
      - release bench (10 us ramp, 5 mV/us ramp, 1 us ramp), every corner
-     - met: 3.63 to 7.81 us over the three corners (release bench, schematic, no mismatch)
+     - met: 3.61 to 7.80 us over the three corners (full run at b62cf43, extracted core)
    * - R2
      - serious
      - The search read the comparator before it had settled, leaving a code near 3
@@ -37,7 +37,7 @@ First review
        resolves 1 mV within 300 ns at slow_cold. ctrl takes each bit from the first
        synchroniser stage, so the comparator has all three resolve clocks.
      - comparator bench (t_resolve_ns); trip bench offset_trimmed_mv
-     - met: 69 to 126 ns over the corners (comparator bench); offset after trim -1.27 to -0.08 mV in ten mismatch samples at typical (trip bench)
+     - resolution met: 156 to 240 ns over the corners (comparator bench at commit e20fbbc). Residual after trim missed: -2.10 to +4.14 steps over the samples on the extracted core (full run at b62cf43, see F11)
    * - R3
      - serious
      - Hysteresis followed the raw comp_ok, so the delay could start below vrise, and a
@@ -45,7 +45,7 @@ First review
      - Hysteresis flows while hyst_en is high and comp_ok is low or rel is low. ctrl
        holds hyst_en low in the search and in wake until ready.
      - wake bench at vfall + 20 mV (wake_resets); function bench at 20 mV/us
-     - met: no reset through either wake at typical (wake bench) and at slow_cold and fast_hot (full run); function check e met at the three corners
+     - met: no reset through either wake at the three corners (full run at b62cf43, slow_cold from its 2 ns stand-in). Function check e met at typical and fast_hot, at slow_cold not reached, because ctrl locked up after the brown-out at 36 us (function_corners, listed)
    * - R4
      - serious
      - A core supply rising after the rail never reset ctrl, and ls_up latches without
@@ -53,7 +53,7 @@ First review
      - supply_ok gives por_n as avdd_alive AND dvdd_alive, and dvdd_alive clamps every
        ls_up low.
      - function bench with dvdd 4 us after the rail (check a)
-     - met at the three corners (function bench)
+     - met at the three corners (function check a, full run at b62cf43)
    * - R5
      - serious
      - A dip to 2.0 V during the search, or an unbiased comparator after a 1 us ramp,
@@ -63,7 +63,7 @@ First review
        and an input device on vref, which falls before the pair starves.
      - function bench, dip to 2.0 V in the search, then vfall measured (checks a and h);
        startup bench
-     - met at the three corners: bias_ok restarts the search, and vfall after the dip is 2.9974 to 2.9982 V (function bench); bias at 2.3 to 2.7 us (startup bench)
+     - met at typical and fast_hot: vfall after the dip 2.9977 and 2.9969 V (function check h), bias at 2.61 to 2.70 us over the corners (startup bench), full run at b62cf43. At slow_cold check a passed and check h was not reached (function_corners, listed)
    * - R6
      - serious
      - The delay capacitor had no reset, so a release followed 0.2 us after a 1 us
@@ -71,7 +71,7 @@ First review
      - An unstarved NMOS discharges the capacitor whenever start is low, and ctrl starts
        the delay only when done reads low.
      - function bench, 1 us brown-out and a dip during the delay (checks b and c)
-     - met at the three corners (function bench)
+     - met at typical and fast_hot, at slow_cold not reached, because ctrl locked up after the brown-out at 36 us (function_corners, listed) (full run at b62cf43, extracted core)
    * - R7
      - serious
      - The clock ran on in sleep, decap fill leaked, and the supply bench saw no logic
@@ -79,14 +79,14 @@ First review
      - ctrl's clock is gated by sg13g2_lgcp_1 in RUN and SLEEP, and the supply bench runs
        ctrl's synthesised netlist on the kit's cells.
      - supply bench, enabled and disabled
-     - met at typical, rail at 2.7 to 3.6 V: 41.9 to 43.8 nA disabled, the clock held ahead of the gate cell (supply bench)
+     - met at typical: 38.4 and 38.5 nA disabled at 3.3 and 3.6 V (supply bench at commit e20fbbc), 38.2 nA at 2.7 V (its 2 ns stand-in)
    * - R8
      - serious
      - The emi bench trimmed with the injection on and had no quiet reference.
      - One run trims quietly, measures vfall and imon, injects with the code kept,
        measures again, then holds the rail at the quiet vfall + 50 mV for 50 periods.
      - emi bench
-     - not measured on the schematic since both windows were put at one rail level. The 10.1 nA of the earlier run was the rail step between the windows (10.04 nA with the injection off, emi bench)
+     - met: 3.23 and 3.14 nA at typical and fast_hot, 0.126 nA with the injection off (full run at b62cf43, extracted core). slow_cold stopped (tool row)
    * - R9
      - serious
      - CI time: about 55 min with a 10 MHz clock and 250 PSP devices.
@@ -94,7 +94,7 @@ First review
        clock is a smooth wave with 1 ns edges, which sets no breakpoints, and the Verilog
        runs at a 1 ns precision.
      - CI wall time in the README
-     - not met: CI took 2251 s (about 38 minutes) on 8 cores in the last full run of 2026-12-25, against the 30-minute aim
+     - missed: see F9
    * - R10
      - moderate
      - Trim step and hysteresis were fractions of the bias and grew 1.6 times from -40 to
@@ -103,7 +103,7 @@ First review
        through an rppd resistor) sets the current that the trim DAC and the hysteresis
        copy.
      - comparator bench (hyst_mv, trim_lsb_mv) and trip bench at every corner
-     - met for hysteresis: 18.7 to 22.7 mV at the comparator input at the four crossings of the ranges, -40 and 125 C (comparator bench). Trim step over temperature not measured
+     - met for hysteresis: 48.1 to 54.7 mV at the rail over the three corners (full run at b62cf43, extracted core), and 19.4 to 22.2 mV at the comparator input (comparator bench at commit e20fbbc). Trim step 1.12 to 1.27 mV over the corners (same bench)
    * - R11
      - moderate
      - After long sleep at 125 C the filter capacitor drains, and recharging it from
@@ -111,13 +111,13 @@ First review
      - The filter node is isolated while off, and a start-up kick charges it at about
        60 uA until the output branch conducts, at power-up and on wake.
      - wake bench with the filter node drained to 0 V
-     - met at typical: ready 1.43 to 1.53 us after enable, the filter node drained before the first wake (wake bench)
+     - met: ready 1.92 to 2.33 us after enable over the three corners, the filter node drained before the first wake (full run at b62cf43, slow_cold from its 2 ns stand-in)
    * - R12
      - moderate
      - Enabled current reached 42 to 43 uA.
      - imon runs only with imon_en, ctrl's clock is gated once settled.
      - supply bench
-     - met at typical: 23.9 to 24.5 uA released, 34.3 uA with the rail at 2.7 V, below the threshold (supply bench)
+     - met at typical: 23.5 and 24.0 uA at 3.3 and 3.6 V (supply bench at commit e20fbbc), 34.2 uA at 2.7 V below the threshold (its 2 ns stand-in)
    * - R13
      - minor
      - avdd_alive switched near 0.5 V, not 1 V.
@@ -146,13 +146,13 @@ Second review
      - A low comp_ok clears rel, start and intact asynchronously, masked while the hold
        flop stands in, so the delay restarts from zero once the rail recovers.
      - function bench, 0.45 us dip to 2.90 V (check d)
-     - met at the three corners (function check d)
+     - met at typical and fast_hot (function check d), at slow_cold not reached, because ctrl locked up after the brown-out at 36 us (function_corners, listed)
    * - S2
      - serious
      - Hysteresis stayed off after the first sleep and wake.
      - hyst_en rises with ready after a wake, before the delay can start.
      - function bench, hyst_en after the wake and vrise measured after it (checks g, h)
-     - met at the three corners (function checks g and h)
+     - met at typical and fast_hot (function checks g and h), at slow_cold not reached, because ctrl locked up after the brown-out at 36 us (function_corners, listed)
    * - S3
      - serious
      - en high before any search completed released reset with the lowest-trip code.
@@ -166,14 +166,14 @@ Second review
      - bias_ok from the replica tail and an input device on vref, at higher current
        density than the pair, so it falls at 2.27 to 2.42 V.
      - function bench, vfall measured after the dip (checks a and h)
-     - met at the three corners (function checks a and h)
+     - met at typical and fast_hot (function checks a and h), at slow_cold not reached, because ctrl locked up after the brown-out at 36 us (function_corners, listed)
    * - S5
      - serious
      - On a 1 us rail ramp the release came 8.7 to 9.7 us after the crossing.
      - The start-up kick charges the filter at power-up as well as on wake. The search
        hands over to the delay without a second qualification.
      - release bench with the 1 us ramp
-     - met: 7.20 to 7.81 us for the 1 us ramp over the corners (release bench)
+     - met without mismatch: 7.30 to 7.80 us for the 1 us ramp over the corners (full run at b62cf43, extracted core). Over the samples see F3
 
 Review of the first cut
 -----------------------
@@ -239,7 +239,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        runs ctrl's synthesised netlist on the kit's cells.
      - supply bench at typical, rail at 2.7, 3.3 and 3.6 V (rows supply_enabled and
        supply_disabled)
-     - partly met: 23.5 and 24.0 uA enabled, 38.4 and 38.5 nA disabled at 3.3 and 3.6 V (supply bench on the released commit). The 2.7 V run stopped (tool row), stand-in SI_SUP
+     - partly met: 23.5 and 24.0 uA enabled, 38.4 and 38.5 nA disabled at 3.3 and 3.6 V (supply bench at commit e20fbbc). The 2.7 V run stopped (tool row), and its stand-in gives 34.2 uA and 38.2 nA
    * - F3
      - serious
      - Release after a 1 us ramp at slow_cold came 7.81 us after the crossing without
@@ -251,7 +251,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        unchanged.
      - release bench, 1 us ramp at slow_cold over 10 mismatch samples (row
        release_fast_ramp)
-     - open: 8 of 10 samples at 4.40 to 7.90 us, samples 4 and 6 stopped (tool row), stand-ins SI_REL (the full run at b62cf43)
+     - open: 8 of 10 samples at 4.40 to 7.90 us, samples 4 and 6 stopped (tool row), and their 2 ns stand-ins give 7.60 us each (the full run at b62cf43)
    * - F4
      - serious
      - The emi bench read its quiet window at 3.3 V and its injected window at 3.12 V, so
@@ -345,7 +345,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        power-up. ctrl stays on the kit's cells. The disabled window opens 22 us after en
        falls, once the divider's string has floated up to the rail.
      - supply bench at 2.7, 3.3 and 3.6 V (rows supply_enabled and supply_disabled)
-     - open: the 3.3 and 3.6 V runs finish in about 5 minutes each on the extracted core. The 2.7 V run stopped at 0.52 us (tool row) (supply bench on the released commit)
+     - open: the 3.3 and 3.6 V runs finish in about 5 minutes each on the extracted core. The 2.7 V run stopped at 0.52 us (tool row) (supply bench at commit e20fbbc)
    * - F13
      - serious
      - ``make typical`` failed on a fresh clone. It ran the trip bench with its mismatch
@@ -356,4 +356,5 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        every log and then returns their combined status.
      - ``make typical`` on a fresh clone (exit 0 with the figures printed, wall time in the
        design notes)
-     - MAKE_TYPICAL
+     - not run on a fresh clone of commit e20fbbc. Its six runs are the nominal
+       typical runs of the full run at b62cf43, which all went through

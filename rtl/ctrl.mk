@@ -5,7 +5,7 @@ CTRL_LIB    := $(CTRL_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CTRL_SYNTH := \
 	read_liberty -lib $(CTRL_LIB); \
 	read_slang --top ctrl rtl/ctrl.sv; \
-	synth -top ctrl -flatten; \
+	synth -top ctrl -flatten -nofsm; \
 	dfflibmap -liberty $(CTRL_LIB); \
 	abc -liberty $(CTRL_LIB); \
 	opt_clean -purge; \

@@ -49,7 +49,9 @@ module ctrl (
     logic       hold_active, hold_active_next;
     logic       ready_next;
     logic       intact, intact_next;
-    logic       rel_next, start_next;
+    logic [1:0] intact_sync;
+    logic       intact_s;
+    logic       rel_q, rel_next, start_q, start_next;
     logic       drop_n;
     logic       ok_or_hold, ok_hold_or_cal, hold_or_live;
     logic       trimmed;
@@ -104,7 +106,7 @@ module ctrl (
     // clock gate
     // The raw inputs reach the gate latch unsynchronised, so that a stopped
     // clock can restart. The latch only passes them while clk is low.
-    assign idle = (state == RUN && en_s && intact && trimmed) ||
+    assign idle = (state == RUN && en_s && intact && intact_s && trimmed) ||
                   (state == SLEEP && !en_s && !en_a);
     assign gate = !reset_n || !idle ||
                   (comp_ok ^ ok_s) || (en ^ en_s) || (bias_ok ^ bias_s) ||
@@ -137,8 +139,8 @@ module ctrl (
         hyst_next        = hyst;
         hold_next        = hold;
         intact_next      = intact;
-        rel_next         = rel;
-        start_next       = start;
+        rel_next         = rel_q;
+        start_next       = start_q;
 
         case (state)
             SLEEP: begin
@@ -154,7 +156,7 @@ module ctrl (
                     count_next = 3'd0;
                 end else if (count == 3'd4) begin
                     state_next = WAIT;
-                    if (rel) state_next = RUN;
+                    if (rel_q) state_next = RUN;
                     count_next = 3'd0;
                     hyst_next  = 1'b1;
                 end else begin
@@ -162,11 +164,14 @@ module ctrl (
                 end
             end
 
+            // The qualification reads the first stage of intact's synchroniser,
+            // a flop like ok_sync[0] with a whole clock to settle, so that it
+            // takes no more clocks than ok_s does.
             WAIT: begin
                 intact_next = 1'b1;
                 if (!en_s) begin
                     state_next = SLEEP;
-                end else if (!(ok_s && bias_s && intact)) begin
+                end else if (!(ok_s && bias_s && intact_sync[0])) begin
                     count_next = 3'd0;
                 end else if (count == 3'd1) begin
                     count_next = 3'd0;
@@ -218,10 +223,10 @@ module ctrl (
                 if (!en_s) begin
                     state_next = SLEEP;
                     start_next = 1'b0;
-                end else if (!intact || !trimmed) begin
+                end else if (!intact_s || !trimmed) begin
                     state_next = WAIT;
                     start_next = 1'b0;
-                end else if (start && done_s && ok_s) begin
+                end else if (start_q && done_s && ok_s) begin
                     state_next = RUN;
                     rel_next   = 1'b1;
                 end else if (ok_s && !done_s) begin
@@ -234,7 +239,7 @@ module ctrl (
             RUN: begin
                 if (!en_s) begin
                     state_next = SLEEP;
-                end else if (!intact || !trimmed) begin
+                end else if (!intact_s || !trimmed) begin
                     state_next = WAIT;
                     rel_next   = 1'b0;
                     start_next = 1'b0;
@@ -244,8 +249,15 @@ module ctrl (
             default: state_next = SLEEP;
         endcase
 
+        // a drop seen through the synchroniser, or a new pass through WAIT
+        // (also from SLEEP when an override went away), clears rel and start
+        if (!intact_s || state_next == WAIT || state_next == SEARCH) begin
+            rel_next   = 1'b0;
+            start_next = 1'b0;
+        end
+
         hold_active_next = (state_next == SLEEP) || (state_next == WAKE);
-        if (!hold_active) hold_next = ok_s && intact;
+        if (!hold_active) hold_next = ok_s && intact_s;
         if (state_next == SLEEP) hyst_next = 1'b0;
         ready_next = (calibrated_next || ovr_s) &&
                      (state_next == WAIT || state_next == DELAY || state_next == RUN);
@@ -268,6 +280,9 @@ module ctrl (
             en_a        <= 1'b0;
             cal_late    <= 1'b0;
             cal_mask    <= 1'b0;
+            intact_sync <= 2'b00;
+            rel_q       <= 1'b0;
+            start_q     <= 1'b0;
         end else begin
             state       <= state_next;
             count       <= count_next;
@@ -283,22 +298,38 @@ module ctrl (
             en_a        <= (state_next != SLEEP);
             cal_late    <= cal;
             cal_mask    <= cal_next || cal || cal_late;
+            intact_sync <= {intact_sync[0], intact};
+            rel_q       <= rel_next;
+            start_q     <= start_next;
         end
 
+    assign intact_s = intact_sync[1];
+
     // brown-out capture
-    // A low comp_ok clears these flops at once, so a pulse shorter than a
-    // clock period still drops rel and start and sends the sequence back to
-    // WAIT. The hold flop masks the comparator while it is powered down.
+    // A low comp_ok clears intact at once, so a pulse shorter than a clock
+    // period is still caught. The sequence reads intact only through its
+    // own two-flop synchroniser: a drop just before a clock edge would
+    // otherwise reach some state flops and not others, and leave the state
+    // in a code it never leaves. rel and start are registered with the
+    // sequence and gated by intact, so they still fall at once. The gate
+    // cannot raise them: intact is set again only from WAIT or SEARCH, one
+    // edge after rel_q and start_q were cleared on the way in.
+    // The hold flop masks the comparator while it is powered down.
     always_ff @(posedge gclk or negedge drop_n)
-        if (!drop_n) begin
-            intact <= 1'b0;
-            rel    <= 1'b0;
-            start  <= 1'b0;
-        end else begin
-            intact <= intact_next;
-            rel    <= rel_next;
-            start  <= start_next;
-        end
+        if (!drop_n) intact <= 1'b0;
+        else         intact <= intact_next;
+
+    sg13g2_and2_1 rel_gate (
+        .X(rel),
+        .A(rel_q),
+        .B(intact)
+    );
+
+    sg13g2_and2_1 start_gate (
+        .X(start),
+        .A(start_q),
+        .B(intact)
+    );
 
     // reset output
     // rst_n and drop_n are built from kit cells so that synthesis cannot

@@ -264,10 +264,22 @@ sample 3 at 9.42 us, emi at slow_cold at 69.6 us, wake at slow_cold at 73.0 us, 
 slow_cold samples 4 and 6 at 15.7 and 96.4 us, and supply at 2.7 V at 0.52 us (trouble
 with the bench's reference diode node pd, while the rail ramps). The other 77 runs went
 through. Every whole-monitor run that printed its desync count printed 0, and the
-function run at slow_cold printed none (see the note on it below). The stand-ins, each a `signoff sim` of the
-stopped run with `--at tmax=2n` on the released commit, gave:
+function run at slow_cold printed none (see the note on it below). The wake and supply stand-ins are `signoff sim` runs of the stopped run with
+`--at tmax=2n` at commit e20fbbc. The emi stand-in run that way reached signoff's 30-minute
+limit while other runs shared the machine, so emi, trip sample 3 and release samples 4 and
+6 were repeated from the stopped run's own deck, with `.param tmax=2n` added where
+`signoff sim --at` puts it, by ngspice in a copy of the run's folder, and the emi
+figures were taken by the bench's own post-processing. Every stand-in went through and
+printed 0 desyncs.
 
-STANDIN_TABLE
+| stopped run | stopped at | stand-in at 2 ns |
+|---|---|---|
+| trip slow_cold sample 3 | 9.42 us | vfall 2.9952 V, vrise 3.0447 V, hysteresis 49.5 mV, code 16, residual -1.88 steps |
+| emi slow_cold | 69.6 us | mirror DC shift 2.52 nA, ripple 1.39 nA, threshold shift 0.013 mV, no false reset |
+| wake slow_cold | 73.0 us | wake 1.92 and 2.12 us, code kept, no reset |
+| release slow_cold sample 4 | 15.7 us | 6.78, 4.27 and 7.60 us (10 us ramp, 5 mV/us ramp, 1 us ramp) |
+| release slow_cold sample 6 | 96.4 us | 6.68, 4.29 and 7.60 us |
+| supply, rail at 2.7 V | 0.52 us | 34.2 uA enabled, 38.2 nA disabled |
 
 ## Hysteresis switch interrupted its current
 
@@ -637,7 +649,7 @@ so the bench's code 17 kept comp_ok high for the whole window and it printed its
 length, 1500 ns, at every corner. This went unseen until the full run at b62cf43, and the
 commit before the extracted core gave the same 1500 ns. The bench now uses codes 17 and 18,
 no more than one step from the balance on either side, and reads 195, 156 and 240 ns at
-typical, slow_cold and fast_hot (comparator bench on the released commit).
+typical, slow_cold and fast_hot (comparator bench at commit e20fbbc).
 
 ## Disabled current read while the divider floated up
 
@@ -647,7 +659,7 @@ substrate and the tap's 1 pF, so the rail still carried 0.43 uA then (0.56 uA wi
 speed-up capacitor, divider alone at typical), and the bench printed 625 to 811 nA on the
 extracted core. The divider's current falls to 1 nA within 10 us. The disabled window now
 opens 22 us after en falls, and the bench reads 38.4 and 38.5 nA with the rail at 3.3 and
-3.6 V (supply bench on the released commit), close to the 35 nA of an operating point with
+3.6 V (supply bench at commit e20fbbc), close to the 35 nA of an operating point with
 en low.
 
 ## Search residual on the extracted core
@@ -676,7 +688,7 @@ next-state logic never leaves, en_a (the next state is not SLEEP) reads low, and
 comparator off comp_ok never returns. It is a race in ctrl between the asynchronous capture
 and the synchronous sequence. The fix is for the next-state logic to read a copy of intact
 registered on the clock, and for the state register to recover from an illegal code.
-The typical and fast_hot runs passed every check. No fix is in the released
+The typical and fast_hot runs passed every check. No fix is in this revision's
 design, and function_corners stands on the pending list as missed at slow_cold.
 
 ## Release without a new search after a rail loss
