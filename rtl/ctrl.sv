@@ -219,6 +219,13 @@ module ctrl (
                 end
             end
 
+            // The delay starts one clock after DELAY is entered, without
+            // waiting for comp_ok to come back through its synchroniser after
+            // a last search bit of 0: WAIT has qualified the rail already, and
+            // a rail that stays low clears intact once the capture mask ends,
+            // which stops the delay at once. done is read from the first stage
+            // of its synchroniser, a flop with a whole clock to settle. Both
+            // keep the release after a 1 us ramp inside its 8 us at slow_cold.
             DELAY: begin
                 if (!en_s) begin
                     state_next = SLEEP;
@@ -226,10 +233,10 @@ module ctrl (
                 end else if (!intact_s || !trimmed) begin
                     state_next = WAIT;
                     start_next = 1'b0;
-                end else if (start_q && done_s && ok_s) begin
+                end else if (start_q && done_sync[0] && ok_s) begin
                     state_next = RUN;
                     rel_next   = 1'b1;
-                end else if (ok_s && !done_s) begin
+                end else if (!done_s) begin
                     start_next = 1'b1;
                 end
             end

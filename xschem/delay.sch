@@ -145,63 +145,39 @@ C {lab_pin.sym} 1760 70 2 0 {name=l93 lab=vss}
 C {lab_pin.sym} 1760 40 2 0 {name=l94 lab=vss}
 T {clear trip while idle} 1700 90 0 0 0.2 0.2 {}
 T {pair wells tied to tail for headroom at 2.7 V} 1300 120 0 0 0.2 0.2 {}
-T {release latch} 2100 -380 0 0 0.3 0.3 {}
+T {release gate} 2100 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -280 0 0 {name=M24 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 -310 2 0 {name=l95 lab=avdd}
 C {lab_pin.sym} 2120 -280 0 0 {name=l96 lab=go}
 C {lab_pin.sym} 2160 -250 2 0 {name=l97 lab=qb}
 C {lab_pin.sym} 2160 -280 2 0 {name=l98 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 -280 0 0 {name=M25 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2340 -280 0 0 {name=M25 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 -310 2 0 {name=l99 lab=avdd}
-C {lab_pin.sym} 2320 -280 0 0 {name=l100 lab=q}
+C {lab_pin.sym} 2320 -280 0 0 {name=l100 lab=trip}
 C {lab_pin.sym} 2360 -250 2 0 {name=l101 lab=qb}
 C {lab_pin.sym} 2360 -280 2 0 {name=l102 lab=avdd}
-T {weak, trip overrides it} 2300 -230 0 0 0.2 0.2 {}
+T {qb = NAND(go, trip): a gate, not a latch, so it has one state for each input} 2300 -230 0 0 0.2 0.2 {}
+T {go at the foot: a rising go finds qb cut off by trip, so no charge is shared} 2100 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -160 0 0 {name=M26 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 -190 2 0 {name=l103 lab=qb}
+C {lab_pin.sym} 2160 -190 2 0 {name=l103 lab=set_mid}
 C {lab_pin.sym} 2120 -160 0 0 {name=l104 lab=go}
-C {lab_pin.sym} 2160 -130 2 0 {name=l105 lab=latch_mid}
+C {lab_pin.sym} 2160 -130 2 0 {name=l105 lab=vss}
 C {lab_pin.sym} 2160 -160 2 0 {name=l106 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -40 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 -70 2 0 {name=l107 lab=latch_mid}
+C {lab_pin.sym} 2160 -70 2 0 {name=l107 lab=qb}
 C {lab_pin.sym} 2120 -40 0 0 {name=l108 lab=trip}
-C {lab_pin.sym} 2160 -10 2 0 {name=l109 lab=vss}
+C {lab_pin.sym} 2160 -10 2 0 {name=l109 lab=set_mid}
 C {lab_pin.sym} 2160 -40 2 0 {name=l110 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -40 0 0 {name=M28 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 -70 2 0 {name=l111 lab=latch_mid}
-C {lab_pin.sym} 2320 -40 0 0 {name=l112 lab=q}
-C {lab_pin.sym} 2360 -10 2 0 {name=l113 lab=vss}
-C {lab_pin.sym} 2360 -40 2 0 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2540 -280 0 0 {name=M29 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2560 -310 2 0 {name=l115 lab=avdd}
-C {lab_pin.sym} 2520 -280 0 0 {name=l116 lab=qb}
-C {lab_pin.sym} 2560 -250 2 0 {name=l117 lab=q}
-C {lab_pin.sym} 2560 -280 2 0 {name=l118 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2540 -160 0 0 {name=M30 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2560 -190 2 0 {name=l119 lab=q}
-C {lab_pin.sym} 2520 -160 0 0 {name=l120 lab=qb}
-C {lab_pin.sym} 2560 -130 2 0 {name=l121 lab=vss}
-C {lab_pin.sym} 2560 -160 2 0 {name=l122 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 120 0 0 {name=M31 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 90 2 0 {name=l123 lab=avdd}
 C {lab_pin.sym} 2120 120 0 0 {name=l124 lab=go}
 C {lab_pin.sym} 2160 150 2 0 {name=l125 lab=runb}
 C {lab_pin.sym} 2160 120 2 0 {name=l126 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 120 0 0 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 90 2 0 {name=l127 lab=avdd}
-C {lab_pin.sym} 2320 120 0 0 {name=l128 lab=qb}
-C {lab_pin.sym} 2360 150 2 0 {name=l129 lab=runb}
-C {lab_pin.sym} 2360 120 2 0 {name=l130 lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 240 0 0 {name=M33 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 210 2 0 {name=l131 lab=runb}
 C {lab_pin.sym} 2120 240 0 0 {name=l132 lab=go}
-C {lab_pin.sym} 2160 270 2 0 {name=l133 lab=run_mid}
+C {lab_pin.sym} 2160 270 2 0 {name=l133 lab=vss}
 C {lab_pin.sym} 2160 240 2 0 {name=l134 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2140 360 0 0 {name=M34 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 330 2 0 {name=l135 lab=run_mid}
-C {lab_pin.sym} 2120 360 0 0 {name=l136 lab=qb}
-C {lab_pin.sym} 2160 390 2 0 {name=l137 lab=vss}
-C {lab_pin.sym} 2160 360 2 0 {name=l138 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2540 120 0 0 {name=M35 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2560 90 2 0 {name=l139 lab=avdd}
 C {lab_pin.sym} 2520 120 0 0 {name=l140 lab=runb}
@@ -212,7 +188,7 @@ C {lab_pin.sym} 2560 210 2 0 {name=l143 lab=run}
 C {lab_pin.sym} 2520 240 0 0 {name=l144 lab=runb}
 C {lab_pin.sym} 2560 270 2 0 {name=l145 lab=vss}
 C {lab_pin.sym} 2560 240 2 0 {name=l146 lab=vss}
-T {once done is set the bias is parked at avdd and only leakage flows} 2100 420 0 0 0.2 0.2 {}
+T {the ramp and the comparator run while go is high, so done follows trip; 0.9 uA in RUN} 2100 420 0 0 0.2 0.2 {}
 T {output} 2800 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2840 -280 0 0 {name=M37 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 -310 2 0 {name=l147 lab=avdd}

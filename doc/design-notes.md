@@ -281,6 +281,18 @@ printed 0 desyncs.
 | release slow_cold sample 6 | 96.4 us | 6.68, 4.29 and 7.60 us |
 | supply, rail at 2.7 V | 0.52 us | 34.2 uA enabled, 38.2 nA disabled |
 
+After the fix of ctrl's race (see the function run at slow_cold below), the clean-clone
+CI run of 2026-12-26 at commit 506aaf0 went through in all 83 runs of the monitor's
+benches, the 30 trip samples and the 10 release samples at slow_cold among them, and
+every whole-monitor run printed 0 desyncs. The six runs above went through, near their
+stand-ins: trip slow_cold sample 3 at 2.9952 V, emi at slow_cold 2.52 nA and 0.010 mV,
+wake at slow_cold 1.93 and 2.13 us, release slow_cold samples 4 and 6 at 7.60 us, and
+supply at 2.7 V 34.2 uA and 36.7 nA. Nothing in the tool was mended: ctrl's netlist and
+the times of its events changed, so the runs took other steps, and the defect in ngspice
+is still there. The "tool:" rows left the pending list because nothing failed
+under them in that run. A later change that stops a run again brings its row back, with
+a stand-in, as above.
+
 ## Hysteresis switch interrupted its current
 
 MNHSW switched the hysteresis current onto d1 and cut it off otherwise, so kh fell to
@@ -686,15 +698,64 @@ not settled at the edge, so the state register, which Yosys had recoded one-hot,
 RUN bit without setting another and held a code that no state decodes. From that code the
 next-state logic never leaves, en_a (the next state is not SLEEP) reads low, and with the
 comparator off comp_ok never returns. It is a race in ctrl between the asynchronous capture
-and the synchronous sequence. The fix is for the next-state logic to read a copy of intact
-registered on the clock, and for the state register to recover from an illegal code.
-The typical and fast_hot runs passed every check. No fix is in this revision's
-design, and function_corners stands on the pending list as missed at slow_cold.
+and the synchronous sequence. The typical and fast_hot runs passed every check.
 
-## Release without a new search after a rail loss
+The fix, in ctrl's source: intact keeps its asynchronous clear, so that a pulse shorter than
+a clock is still caught, but the sequence reads it only through a two-flop synchroniser of
+its own, reset by por_n alone. rel and start are now registers of the sequence, cleared
+when the synchronised intact is low or the sequence passes through WAIT, and the outputs
+rel and start are these registers gated by intact in kit cells, so they still fall at once
+on a drop. The gate cannot raise them, because intact is set again only from WAIT or
+SEARCH, one edge after the registers were cleared on the way in. Synthesis keeps the state
+register binary (`-nofsm`), so that a code that no state decodes goes to SLEEP.
 
-In release slow_cold sample 8 of the full run at b62cf43, reset came 4.40 us after the
-1 us ramp that follows 5 us with the rail at 0 V, against 7.70 to 7.90 us in the other
-samples that finished. That is about what the delay takes alone, as if ctrl had kept its
-calibration through the rail loss and run no search. Its rows are met, and the cause has
-not been traced.
+The first form read the synchroniser's second stage in WAIT as well. `signoff sim` of the
+function bench at typical and slow_cold passed every check, with 0 desyncs, but the
+qualification in WAIT took one clock more: reset rose 4.40 us after comp_ok in check e at
+slow_cold, against 4.31 us with the form kept. The release after a 1 us ramp at slow_cold
+reached 7.90 us of its 8 us in the full run at b62cf43, so WAIT now reads the first stage,
+a flop like the first stage of comp_ok's synchroniser, which the search already reads, and
+the qualification takes as many clocks as before. With it the function bench passed every
+check with 0 desyncs at slow_cold and fast_hot (`signoff sim` at commit 506aaf0).
+In the clean-clone CI run at that commit, the function bench passed every check at the
+three corners, with 0 desyncs, and reset rose 4.31 us after comp_ok in check e at
+slow_cold; the release rows, whose path runs through WAIT, gave 3.61 to 7.80 us without
+mismatch and 4.40 to 7.90 us over the ten samples at slow_cold, as in the full run at
+b62cf43.
+
+## Release after a 1 us ramp at slow_cold, and the delay latch
+
+In release slow_cold sample 8, reset came 4.40 us after the 1 us ramp that follows 5 us
+with the rail at 0 V, against 7.60 to 7.90 us in the other samples, in the full run at
+b62cf43 and again in the CI run at 506aaf0. A repeat of that run from its own deck, with
+ctrl's and the delay's nodes printed, shows that the search did run (cal high from 98.1
+to 100.6 us) and that the delay did not: in a single step of 0.88 ns at 101.03 us, start
+rose, go rose, the release latch set and done reached ctrl through ls_down, with the ramp
+at 0 V and trip at -0.26 V. Nothing in the circuit sets the latch with trip low; ngspice
+accepted one step across the whole chain from the start bridge to the done level
+shifter, and Newton settled the latch, which has two stable states, in the wrong one.
+The row was met only because the delay was skipped.
+
+The latch's pull-down was qb, then the go device, then latch_mid, then trip and q in
+parallel. While go was low, latch_mid floated (it was not printed in this form; in the
+reordered latch of attempt 1 it sat at 1.05 V before start), and a rising go joined qb
+to it, so qb shared its charge at every start, with only the weak keeper (0.3/4 um) to
+restore it. That is a fault of the circuit, whatever the step.
+
+| attempt | change | release after the 1 us ramp, slow_cold, 10 samples (`signoff sim`) |
+|---|---|---|
+| before | CI run at 506aaf0 | 4.40 to 7.90 us; sample 8 skipped the delay in one step |
+| 1 | go at the foot of the latch's stack, trip and q next to qb, so a rising go finds qb cut off | 4.30 to 8.10 us: samples 8 and 9 at 8.10 and 8.00 us with the delay run in full, sample 3 at 4.30 us skipped it in one 0.88 ns step at 100.93 us (latch_mid at 1.048 V before it) |
+| 2 | ctrl: the delay starts one clock after DELAY is entered, without waiting for comp_ok after a last search bit of 0, and the release reads done from the first synchroniser stage | RELEASE_ATTEMPT2 |
+
+In attempt 1, sample 8 shows where the time goes: cal fell at 100.63 us, comp_ok came
+back 0.10 us later, 5 ns after a clock edge, and start rose three clocks after that, at
+101.03 us; done rose 3.70 us later and reset three clocks after done. The search and the
+delay themselves are unchanged. Attempt 2 takes up to three clocks out of the first wait
+and one out of the last. `signoff sim` of the delay bench with the reordered latch gives
+3.19, 3.48 and 2.91 us at typical, slow_cold and fast_hot, against 3.19, 3.48 and
+2.90 us before.
+
+A run in which ngspice carries a switching chain across one step can land the latch in
+either state, and nothing in stock ngspice lets the project forbid that step. Where a
+release figure near 4.3 us appears at slow_cold, it is that step, not the circuit.
