@@ -723,7 +723,7 @@ slow_cold; the release rows, whose path runs through WAIT, gave 3.61 to 7.80 us 
 mismatch and 4.40 to 7.90 us over the ten samples at slow_cold, as in the full run at
 b62cf43.
 
-## Release after a 1 us ramp at slow_cold, and the delay latch
+## Release after a 1 us ramp at slow_cold, and the delay's latch
 
 In release slow_cold sample 8, reset came 4.40 us after the 1 us ramp that follows 5 us
 with the rail at 0 V, against 7.60 to 7.90 us in the other samples, in the full run at
@@ -731,10 +731,11 @@ b62cf43 and again in the CI run at 506aaf0. A repeat of that run from its own de
 ctrl's and the delay's nodes printed, shows that the search did run (cal high from 98.1
 to 100.6 us) and that the delay did not: in a single step of 0.88 ns at 101.03 us, start
 rose, go rose, the release latch set and done reached ctrl through ls_down, with the ramp
-at 0 V and trip at -0.26 V. Nothing in the circuit sets the latch with trip low; ngspice
-accepted one step across the whole chain from the start bridge to the done level
-shifter, and Newton settled the latch, which has two stable states, in the wrong one.
-The row was met only because the delay was skipped.
+at 0 V and trip at -0.26 V, so the latch's set path was off. ngspice accepted one step
+across the whole chain from the start bridge to the done level shifter, and Newton
+settled the latch, which has two stable states, in the set one. Whether the charge
+shared with latch_mid (below) had a part in it cannot be told from a single step. The
+row was met only because the delay was skipped.
 
 The latch's pull-down was qb, then the go device, then latch_mid, then trip and q in
 parallel. While go was low, latch_mid floated (it was not printed in this form; in the
@@ -746,16 +747,24 @@ restore it. That is a fault of the circuit, whatever the step.
 |---|---|---|
 | before | CI run at 506aaf0 | 4.40 to 7.90 us; sample 8 skipped the delay in one step |
 | 1 | go at the foot of the latch's stack, trip and q next to qb, so a rising go finds qb cut off | 4.30 to 8.10 us: samples 8 and 9 at 8.10 and 8.00 us with the delay run in full, sample 3 at 4.30 us skipped it in one 0.88 ns step at 100.93 us (latch_mid at 1.048 V before it) |
-| 2 | ctrl: the delay starts one clock after DELAY is entered, without waiting for comp_ok after a last search bit of 0, and the release reads done from the first synchroniser stage | RELEASE_ATTEMPT2 |
+| 2 | ctrl: the delay starts one clock after DELAY is entered, without waiting for comp_ok after a last search bit of 0, and the release reads done from the first synchroniser stage | nominal 7.50 us (7.80 before); samples 1, 2, 4, 5 and 7 at 7.40 to 7.70 us; sample 3 at 4.00 us and sample 6 at 4.19 us, the search without the delay (not traced), and sample 6 then stopped with "timestep too small" at 104.2 us; samples 8 to 10 were ended unfinished to make room for attempt 3 |
+| 3 | the release latch replaced by a gate: qb = NAND(go, trip), a full pull-up on trip in place of the keeper, and q with its hold device removed; the ramp and the comparator now run while go is high (run = go) instead of parking once done is set | 7.40 to 7.80 us over the 10 samples, nominal 7.60 us, every sample with the delay run in full |
 
 In attempt 1, sample 8 shows where the time goes: cal fell at 100.63 us, comp_ok came
 back 0.10 us later, 5 ns after a clock edge, and start rose three clocks after that, at
 101.03 us; done rose 3.70 us later and reset three clocks after done. The search and the
 delay themselves are unchanged. Attempt 2 takes up to three clocks out of the first wait
-and one out of the last. `signoff sim` of the delay bench with the reordered latch gives
+and one out of the last. `signoff sim` of the delay bench with the reordered latch gave
 3.19, 3.48 and 2.91 us at typical, slow_cold and fast_hot, against 3.19, 3.48 and
 2.90 us before.
 
-A run in which ngspice carries a switching chain across one step can land the latch in
-either state, and nothing in stock ngspice lets the project forbid that step. Where a
-release figure near 4.3 us appears at slow_cold, it is that step, not the circuit.
+A run in which ngspice carries a switching chain across one step can land a latch in
+either state, and nothing in stock ngspice lets the project forbid that step. The
+release latch held done after the bias was parked, so once the step had set it nothing
+set it back. Attempt 3 removes that memory: done is a gate of go and trip, which has one
+solution for each input, and the comparator stays biased while go is high so that trip
+keeps its level. It costs the delay's 0.88 uA at typical for as long as the monitor
+is enabled, and the delay comes about 0.09 us later, because done now follows trip's own edge:
+`signoff sim` of the delay bench gives 3.28, 3.56 and 3.02 us at typical, slow_cold and
+fast_hot. Attempt 2's clocks more than pay for it. The function bench with attempt 2's
+ctrl passed every check at slow_cold and fast_hot (`signoff sim`, 0 desyncs).
