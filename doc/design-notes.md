@@ -293,6 +293,31 @@ is still there. The "tool:" rows left the pending list because nothing failed
 under them in that run. A later change that stops a run again brings its row back, with
 a stand-in, as above.
 
+That happened at once. With the release gate and attempt 2's ctrl (see the release after
+a 1 us ramp, below), the CI run at e2e814d stopped in three of the 83 runs: trip
+slow_cold sample 6 at 87.0 us, and supply with the rail at 3.3 and 3.6 V at 0.52 and
+1.10 us, both with "trouble with node pd", the bench's reference diode, while the rail
+ramps. The clean-clone CI run at 4b63ca2, the same design with those rows listed,
+stopped in the same three runs at the same times and ended in SIGNOFF OPEN. The rows
+threshold_fall, supply_enabled and supply_disabled stand on the pending list again with
+reasons that start with "tool:". The stand-ins are the stopped trip run
+repeated from its own deck with the step held to 2 ns in its `tran` line, by ngspice in a
+copy of the run's folder, and `signoff sim signoff/monitor.toml supply --at tmax=2n` at
+commit e2e814d. (A first repeat of the trip run with `.param tmax=2n` added after the
+deck's own parameters stopped at the same 87.0052 us, so the parameter did not reach the
+step cap there; the stand-in sets the cap in the `tran` line instead.)
+
+| stopped run | stopped at | stand-in at 2 ns |
+|---|---|---|
+| trip slow_cold sample 6 | 87.0 us | vfall 2.9991 V, vrise 3.0601 V, hysteresis 61.0 mV, code 17, residual -0.44 steps, 0 desyncs |
+| supply, rail at 3.3 V | 0.52 us | 24.3 uA enabled, 39.3 nA disabled |
+| supply, rail at 3.6 V | 1.10 us | 24.8 uA enabled, 39.4 nA disabled |
+
+The supply stand-ins read about 0.8 uA more enabled current than the 3.3 and 3.6 V runs of
+the CI run at 506aaf0 (23.5 and 24.0 uA), which is the delay's comparator and ramp, now
+biased while the monitor runs (see the release gate below). The stand-in at 2.7 V was
+ended unfinished, as that run had gone through in the CI run.
+
 ## Hysteresis switch interrupted its current
 
 MNHSW switched the hysteresis current onto d1 and cut it off otherwise, so kh fell to
