@@ -360,6 +360,6 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        every log and then returns their combined status.
      - ``make typical`` on a fresh clone (exit 0 with the figures printed, wall time in the
        design notes)
-     - not run on a fresh clone of this revision: the last CI run left no time for it.
-       Its six benches' nominal typical runs went through in the CI run at 4b63ca2, but
-       that is not the same command, so F13 stays open
+     - met: ``make typical`` on a fresh clone of commit 84367f2 with an empty HOME exited
+       0 in 445 s and printed the six benches' figures, every row met at typical (design
+       notes)

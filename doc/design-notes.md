@@ -793,3 +793,12 @@ is enabled, and the delay comes about 0.09 us later, because done now follows tr
 `signoff sim` of the delay bench gives 3.28, 3.56 and 3.02 us at typical, slow_cold and
 fast_hot. Attempt 2's clocks more than pay for it. The function bench with attempt 2's
 ctrl passed every check at slow_cold and fast_hot (`signoff sim`, 0 desyncs).
+
+## make typical on a fresh clone
+
+`make typical` on a fresh clone of commit 84367f2, with an empty HOME, built the netlists,
+ctrl, the virtual environment and the core's layout, ran the trip, release, wake, assert,
+emi and function benches once each at typical without mismatch, side by side, and exited
+0 after 445 s of wall time. Every row it printed was met: threshold 2.9977 V, hysteresis
+50.3 mV, release 3.98 to 7.30 us, wake 2.02 and 2.12 us, assertion 0.357 us, mirror DC
+shift 3.44 nA with the injection and 0.069 nA without, function met, 0 desyncs.
