@@ -361,5 +361,5 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - ``make typical`` on a fresh clone (exit 0 with the figures printed, wall time in the
        design notes)
      - met: ``make typical`` on a fresh clone of commit 84367f2 with an empty HOME exited
-       0 in 445 s and printed the six benches' figures, every row met at typical (design
+       0 in 445 s and printed the six benches' figures, every row with a limit met at typical (design
        notes)

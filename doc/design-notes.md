@@ -799,6 +799,6 @@ ctrl passed every check at slow_cold and fast_hot (`signoff sim`, 0 desyncs).
 `make typical` on a fresh clone of commit 84367f2, with an empty HOME, built the netlists,
 ctrl, the virtual environment and the core's layout, ran the trip, release, wake, assert,
 emi and function benches once each at typical without mismatch, side by side, and exited
-0 after 445 s of wall time. Every row it printed was met: threshold 2.9977 V, hysteresis
+0 after 445 s of wall time. Every row with a limit that it printed was met (vfall 2.9977 V, hysteresis
 50.3 mV, release 3.98 to 7.30 us, wake 2.02 and 2.12 us, assertion 0.357 us, mirror DC
-shift 3.44 nA with the injection and 0.069 nA without, function met, 0 desyncs.
+shift 3.44 nA with the injection and 0.069 nA without, function met, 0 desyncs).
