@@ -297,7 +297,11 @@ That happened at once. With the release gate and attempt 2's ctrl (see the relea
 a 1 us ramp, below), the CI run at e2e814d stopped in three of the 83 runs: trip
 slow_cold sample 6 at 87.0 us, and supply with the rail at 3.3 and 3.6 V at 0.52 and
 1.10 us, both with "trouble with node pd", the bench's reference diode, while the rail
-ramps. The clean-clone CI run at 4b63ca2, the same design with those rows listed,
+ramps. The supply stops were not traced further: that they share the trip runs' NaN
+mechanism is not shown, and the bench's pd node, whose stop the full run at b62cf43 also
+saw at 2.7 V, is the first thing to look at. Nor were the release gate's done edge and
+the ramp held at the rail in RUN looked at in a waveform: the gate's figures are the
+printed delay and release times. The clean-clone CI run at 4b63ca2, the same design with those rows listed,
 stopped in the same three runs at the same times and ended in SIGNOFF OPEN. The rows
 threshold_fall, supply_enabled and supply_disabled stand on the pending list again with
 reasons that start with "tool:". The stand-ins are the stopped trip run
