@@ -6,7 +6,7 @@ PYTHON := build/venv/bin/python
 BENCH ?= function
 CORNER ?= typical
 
-.PHONY: all netlists venv sim typical test ci clean
+.PHONY: all netlists venv sim typical datasheet test ci clean
 
 all: netlists ctrl venv
 
@@ -21,6 +21,7 @@ build/xschem/%.spice: xschem/%.sch
 include rtl/ctrl.mk
 include layout/rules.mk
 include layout/layout.mk
+include flow/flow.mk
 
 venv: build/venv/.done
 
@@ -45,6 +46,13 @@ typical: all layout
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat $(TYPICAL:%=build/typical/%.log); \
 	exit $$status
+
+# datasheet and README tables and plots from a finished signoff run of the monitor
+VALUES ?= build/signoff/monitor/spec/values.csv
+RUN ?= the last signoff run in build/signoff
+
+datasheet: venv
+	$(PYTHON) model/datasheet.py $(VALUES) --run "$(RUN)"
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

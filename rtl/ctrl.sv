@@ -47,7 +47,7 @@ module ctrl (
     logic       hyst, hyst_next;
     logic       hold, hold_next;
     logic       hold_active, hold_active_next;
-    logic       ready_next;
+    logic       ready_q, ready_next;
     logic       intact, intact_next;
     logic [1:0] intact_sync;
     logic       intact_s;
@@ -283,7 +283,7 @@ module ctrl (
             hyst        <= 1'b0;
             hold        <= 1'b0;
             hold_active <= 1'b1;
-            ready       <= 1'b0;
+            ready_q     <= 1'b0;
             en_a        <= 1'b0;
             cal_late    <= 1'b0;
             cal_mask    <= 1'b0;
@@ -301,7 +301,7 @@ module ctrl (
             hyst        <= hyst_next;
             hold        <= hold_next;
             hold_active <= hold_active_next;
-            ready       <= ready_next;
+            ready_q     <= ready_next;
             en_a        <= (state_next != SLEEP);
             cal_late    <= cal;
             cal_mask    <= cal_next || cal || cal_late;
@@ -376,6 +376,9 @@ module ctrl (
         .B(ok_hold_or_cal)
     );
 
+    // trim_out follows trim_ovr at once, so ready must fall with it where no search
+    // has completed, not two clocks later through the synchroniser
+    assign ready    = ready_q & (calibrated | trim_ovr);
     assign trim_out = trim_ovr ? trim_in : code;
     assign hyst_en  = hyst;
     assign imon_a   = imon_en && en_a;

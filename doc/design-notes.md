@@ -658,6 +658,66 @@ fraction is not open, because M19 already conducts about 20 nA from the rail at 
 with the rail at 3.6 V and the core supply at 1.08 V. A dref that follows the rail less
 is needed, and the row stands in the pending list.
 
+## A dvdd_alive level that does not follow the rail
+
+Three ways to a fall near 0.8 V were tried before a change to supply_ok. None of them
+reached 0.65 to 0.95 V at every corner within a few nA, so the block is unchanged and
+dvdd_alive_low_rail stays in the pending list.
+
+A larger or clamped fraction of the rail cannot meet the window. A dref of f times the
+rail moves the fall by 0.9 f between 2.7 and 3.6 V, which is 0.39 V at three sevenths and
+already more than the 0.3 V window before the spread of M19 over the corners. A leakage
+clamp under the ladder does not help, because every diode-connected device in it carries
+leakage alone and its drop is logarithmic in that current, like the devices above it.
+
+A ratioed detector on the core supply was tried next, an lv PMOS with its gate at vss
+against an hv NMOS whose gate is dvdd, read where its output crosses half of dvdd in a DC
+sweep. The rail carries no current in it, but the core supply carries the pull-up's
+current whenever dvdd is up, and the hv NMOS must run at a high current density to hold
+its corners together.
+
+| Pull-up (lv PMOS) | Pull-down (hv NMOS) | typical | slow_cold | fast_hot | dvdd current at 1.2 V |
+|---|---|---|---|---|---|
+| 4 of 0.15/20 in series | 0.15/20 | 0.88 V | 1.12 V | 0.58 V | 72 nA |
+| 16 of 0.15/20 in series | 4 of 0.15/20 in series | 0.87 V | 1.11 V | 0.57 V | 19 nA |
+| 2 of 0.15/20 in series | 1/20 | 0.63 V | 0.78 V | 0.41 V | 144 nA |
+| 20 of 0.15/20 in series | 8 of 1/20 in series | 0.60 V | 0.75 V | 0.38 V | 16 nA |
+
+The narrow hv NMOS holds the slow_cold level far above the others, and the wide one is too
+weak for its current. In a DC sweep of single devices at |Vds| = 1.2 V, the gate voltage of
+an hv NMOS of 1/1 is 0.43 to 0.68 V between fast_hot and slow_cold at 0.1 uA and 0.60 to
+0.77 V at 1 uA, and only near 3 uA does it reach 0.72 to 0.85 V. A
+Vth-based detector inside the window therefore draws some hundreds of nA from the core
+supply, against a disabled budget of 200 nA for the whole monitor. A level set by leakage
+alone draws nothing but falls at 0.3 to 0.7 V, as the present latch does.
+
+A third way, a current-mode comparison with an hv PMOS as the threshold device and a
+saturating sink, would keep the static current at the sink's value, but no sink of a few
+nA that stays flat from 0.8 to 1.32 V of core supply was found among the kit's devices
+(an lv NMOS of 0.15/20 with its gate at dvdd already carries 0.45 uA at 0.8 V).
+
+The block figures on the present schematic, at the corners and at the passive crossings,
+are the baseline for the next attempt.
+
+| Run | Rail | dvdd_alive_fall_v | dvdd_alive_rise_v | i_rail_na | i_static_na |
+|---|---|---|---|---|---|
+| typical | 2.7 V | 0.428 | 0.648 | 0.006 | 0.61 |
+| typical | 3.3 V | 0.618 | 0.672 | 0.045 | 0.65 |
+| typical | 3.6 V | 0.655 | 0.685 | 0.130 | 0.74 |
+| slow_cold | 2.7 V | 0.339 | 0.743 | 0.00003 | 0.050 |
+| slow_cold | 3.3 V | 0.555 | 0.756 | 0.0003 | 0.050 |
+| slow_cold | 3.6 V | 0.659 | 0.763 | 0.0013 | 0.051 |
+| fast_hot | 2.7 V | 0.460 | 0.514 | 0.69 | 13.5 |
+| fast_hot | 3.3 V | 0.501 | 0.544 | 2.29 | 15.1 |
+| fast_hot | 3.6 V | 0.518 | 0.559 | 3.92 | 16.7 |
+| ff, res and cap wcs, 125 C | 2.7 V | 0.460 | 0.514 | 0.69 | 13.5 |
+| ff, res and cap wcs, 125 C | 3.6 V | 0.518 | 0.559 | 3.92 | 16.7 |
+| ss, res and cap bcs, -40 C | 2.7 V | 0.335 | 0.743 | 0.00002 | 0.050 |
+| ss, res and cap bcs, -40 C | 3.6 V | 0.654 | 0.763 | 0.0016 | 0.051 |
+
+C1 and C2 are the only passives in the block, and the cap corners move no figure by more
+than 5 mV. alive_dead_max_v stays under 3 mV and por_dead_max_v under 0.24 V in every run.
+
 ## Supply bench stopped at clock edges and timed out
 
 The supply bench runs ctrl on the kit's cells, so each clock edge switches a few hundred
@@ -806,3 +866,65 @@ emi and function benches once each at typical without mismatch, side by side, an
 0 after 445 s of wall time. Every row with a limit that it printed was met (vfall 2.9977 V, hysteresis
 50.3 mV, release 3.98 to 7.30 us, wake 2.02 and 2.12 us, assertion 0.357 us, mirror DC
 shift 3.44 nA with the injection and 0.069 nA without, function met, 0 desyncs).
+
+## Model of the falling threshold missed the search
+
+The model predicts vfall from block runs of the front end at each corner (the divider's
+ratio, the comparator's falls at codes 16 and 17, the search's decisions in calibration)
+and runs ctrl's search on those decisions. Its first form took each decision from a DC
+operating point and the trips from DC sweeps alone. At typical it put the balance in
+calibration between codes 17 and 18, so its search kept code 17, and it predicted
+3.0037 V against 2.9977 V from the trip bench, where the search kept code 16.
+
+Two things were missing. On the trip bench's 2 mV/us ramp the comparator trips 1.21 mV
+late at the input (a slow transient ramp through the static trip), which the DC sweep
+cannot see. The decisions also depend on the decision before them: taken in a transient
+with the search's own timing (one clock of eq, read after three more), each code after
+code 0 and after code 31, comp_ok at typical reads high up to code 20 after a high
+decision and only up to code 15 after a low one. eq equalises the first stage only, and
+within three clocks a small difference does not pull the second stage back from where
+the last decision left it. The model now takes both from a transient of the core, and
+its search carries the last level through a dead band. With that it keeps code 16 at
+every corner, as the trip bench does, and agrees within 0.14, 0.10 and 0.11 mV at
+typical, slow_cold and fast_hot (`signoff sim signoff/monitor.toml model` at each corner).
+
+## Search decisions keep the last level
+
+The dead band that the model fits is 2.97, 2.52 and 4.46 mV at the input at typical,
+slow_cold and fast_hot, 2 to 4 trim steps either side of the balance in calibration. It explains
+the search residual: the first trial (code 16) comes after comp_ok was high and keeps
+its bit, and each later trial within the band keeps the level of the trial before it,
+so the search ends short of the balance by up to the band, on the side of its first
+decisions. The three fixed units that calibration adds on o1 move the balance about
+two steps above the balance in operation, which centres the nominal residual but cannot
+remove a band that wide. A reset of the second stage during eq, or more resolve clocks,
+would narrow it; neither was tried, and trim_residual stays listed with its three
+recorded attempts.
+
+## ready stayed high after an override was dropped
+
+ctrl's logic bench dropped trim_ovr before any search had completed. trim_out went to the
+uncalibrated code at once, because it is a mux on the raw trim_ovr, but ready stayed high
+for two clocks until the synchronised override reached the sequence. ready is now the
+registered flag ANDed with calibrated or the raw trim_ovr, so it falls with trim_out, and
+the bench checks that ready is never high with an uncalibrated code.
+
+## Enable before and during the search
+
+The whole-monitor benches raise en once, before the rail comes up, so none applied en low
+at power-up or dropped it during the search. ctrl's logic bench (`tb/ctrl_tb.sv`) now
+does both around its model of the analog part: en held low from power-up and raised late,
+and en cutting the search at three points. In each case no code from a cut search is
+kept, ready stays low, and the next enable runs a full search. The analog side of en
+(power-down and wake of the biased blocks) is the wake bench's.
+
+## ctrl through the stock flow
+
+Timing-driven global placement removed the clock buffer that ctrl instantiates after its
+clock gate, which the gate cell needs to drive the flops with a short edge, so the flow
+runs with GPL_TIMING_DRIVEN = 0 and every instantiated kit cell is in the routed netlist.
+The flow's synthesis recoded the state register one-hot, so it runs with -nofsm as
+rtl/ctrl.mk does. The inputs are asynchronous to clk and synchronised inside, so the SDC
+bounds their setup but checks no hold on them, and the hold slack covers register to
+register paths and outputs only. OpenROAD 26Q2 crashed on its max fanout count until the
+fanout limit was read, which `flow/sta.tcl` does first.
