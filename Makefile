@@ -22,6 +22,7 @@ include rtl/ctrl.mk
 include layout/rules.mk
 include layout/layout.mk
 include flow/flow.mk
+include model/injection.mk
 
 venv: build/venv/.done
 

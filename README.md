@@ -50,10 +50,11 @@ written by `make datasheet` from the values of the run that it names, and the da
 ## Use
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its XSPICE code
-models, Yosys with `read_slang`, xschem, KLayout's Python module (`PYTHON_EXE`), Python 3
-with venv, and `signoff`, the project's sign-off tool. Only a `signoff run` that ends in
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list in `signoff/pending`.
+models, Yosys with `read_slang`, xschem, Icarus Verilog 13, OpenROAD-flow-scripts under
+`FLOW_HOME`, KLayout's Python module (`PYTHON_EXE`), Python 3 with venv (numpy, scipy,
+matplotlib and pytest are installed into `build/venv`), and `signoff`, the project's
+sign-off tool. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list in `signoff/pending`.
 
 Run the whole monitor at the typical corner and print its thresholds and release times:
 
@@ -61,19 +62,22 @@ Run the whole monitor at the typical corner and print its thresholds and release
 
 Pass the tests, as CI does (netlists, ctrl's builds, the core's layout, pytest, the kit's
 DRC and LVS decks and the project's own layout rules on the core, and `signoff run` on each
-configuration in `signoff/`):
+configuration in `signoff/`, which also runs the model, the logic bench, the flow and the
+planted faults):
 
     make test
 
-`make sim BENCH=trip CORNER=slow_cold` runs one bench at one corner.
+`make sim BENCH=trip CORNER=slow_cold` runs one bench at one corner, and
+`make sim BENCH=model CORNER=fast_hot` the model's block runs, its prediction and its
+transistor run at one corner.
 
-`make flow` takes ctrl through the stock OpenROAD flow of OpenROAD-flow-scripts (under
-`FLOW_HOME`) in `build/flow/`, times the routed block at the kit's slow and fast Liberty
-corners with a 5% derate, and prints its worst setup and hold slack and its count of
-routing, antenna, slew, capacitance and fanout violations. The monitor's `flow` bench runs
-the same script, and `make flow-png` draws `doc/ctrl_routed.png` from the flow's GDS.
+`make flow` takes ctrl through the stock OpenROAD flow in `build/flow/`, times the routed
+block at the kit's slow and fast Liberty corners with a 5% derate, and prints its worst
+setup and hold slack and its count of routing, antenna, slew, capacitance and fanout
+violations. `make flow-png` draws `doc/ctrl_routed.png` from the flow's GDS.
 
-CI (`.ci/run`) took 2816 s (about 47 minutes) of wall time on this 8-core machine in the
-run of 2026-12-26 on a clean clone of commit 4b63ca2 with an empty HOME, which ended in
-SIGNOFF PASS for the core and SIGNOFF OPEN for the monitor. The specification aims at 30
-minutes.
+`make injection` runs the supply-injection sweep from 1 to 400 MHz on the model of the
+rail path and writes `doc/injection.md`. `make datasheet VALUES=... RUN=...` writes the
+results table above, the datasheet's characteristics and its plots from the `values.csv`
+of a `signoff run` of the monitor.
+
