@@ -928,3 +928,16 @@ rtl/ctrl.mk does. The inputs are asynchronous to clk and synchronised inside, so
 bounds their setup but checks no hold on them, and the hold slack covers register to
 register paths and outputs only. OpenROAD 26Q2 crashed on its max fanout count until the
 fanout limit was read, which `flow/sta.tcl` does first.
+
+## Benches with their stimulus off
+
+The mirror's block bench with its injection off (`signoff sim signoff/monitor.toml
+mirror_emi --at i_emi=0`) reads a ripple of 1.7e-7% and a DC shift of 0.052 nA at typical,
+against 0.126% and 3.73 nA with 5 uA at 1 MHz, so both figures measure the injection. The
+extracted core's bench with its injection off (`signoff sim signoff/core.toml core_emi
+--at i_emi=0 --at vrail=3.3`) reads a DC shift of 0.31 nA, as large as the 0.13 to
+0.30 nA that the core run reads with the injection on. That figure is the drift of the
+mirror's filtered output between the quiet window (10 to 20 us) and the injected one (32
+to 42 us), not the injection's shift, which is therefore below about 0.3 nA. The row's
+50 nA stands either way, but the figure is read as that bound. The model's mirror shift
+(0.16 to 0.32 nA over the corners) comes from the same deck and carries the same drift.

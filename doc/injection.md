@@ -105,7 +105,7 @@ The larger amplitude's shift over the smaller one's is 3.4 at 30 MHz, 3.8 at 100
 
 ## Run
 
-From `make injection` in a tree without git metadata, so no commit can be named, in 201 s of wall time with at most 2 ngspice runs at a
+From `make injection` at commit d30e900, in 212 s of wall time with at most 2 ngspice runs at a
 time, each on one thread. The runs' decks and logs are kept in `build/injection/`.
 
 Every run finished and every measure was found.
