@@ -15,13 +15,14 @@
 * over the disabled window (t_dis to t_end). The slow stretches shorten the run.
 * The disabled window opens 22 us after en falls, because the divider's string takes about
 * 15 us to float up to the rail once its switch opens.
-.param t_en=1.1u t_on=25.1u t_off=25.8u t_sleep=26.1u t_dis=48.1u t_end=48.8u tmax=50n
+.param t_en=1.1u t_on=25.1u t_off=25.8u t_sleep=26.1u t_dis=48.1u t_end=48.8u t_paced=1.2u tmax=5n
 .csparam vdd=vdd
 .csparam t_en=t_en
 .csparam t_on=t_on
 .csparam t_sleep=t_sleep
 .csparam t_dis=t_dis
 .csparam t_end=t_end
+.csparam t_paced=t_paced
 .csparam tmax=tmax
 
 * supplies
@@ -31,15 +32,19 @@ vavdd avdd 0 pwl(0 0 1u {vrail})
 vdvdd dvdd 0 pwl(0 0 1u {vdd})
 
 * power-up pacing
-* The truncation error of a 60 MHz sine on a bench capacitor holds the step near 2 ns until
-* the supplies are up. A longer step across the cells settling into reset sends Newton far
-* off, and the run ends in NaN.
-bpace pace 0 v=time < 1.05u ? sin(2*pi*60e6*time) : 0
-cpace pace 0 1p
+* vpace has a corner every 5 ns up to t_paced, set in the control section. Each corner is a
+* breakpoint, and ngspice opens the stretch after one with a tenth of it, so steps stay under
+* 3 ns until the supplies are up and en has risen. A step of 5 ns across supply_ok's release
+* sent Newton to NaN in the reset flops.
+vpace pace 0 pwl(0 0 1 0)
 
 * reference current
-* The pmos mirror has a supply of its own, so that only the iref pin's current counts.
-vrefsup refsup 0 {vrail}
+* The pmos mirror has a supply of its own, so that only the iref pin's current counts. It ramps
+* with the rail, as a reference on the rail would. At full rail from the start it held iref
+* 0.6 V above the ramping avdd and passed the 10 uA into avdd through the drain junction of
+* the mirror's input switch. The sink is bounded near 0 V, so it pulls pd no lower than ground
+* while refsup is down.
+vrefsup refsup 0 pwl(0 0 1u {vrail})
 biset pd 0 i=10u*tanh(v(pd)/0.1)
 xpd pd pd refsup refsup sg13_hv_pmos w=4u l=2u ng=1
 xpo iref_src pd refsup refsup sg13_hv_pmos w=4u l=2u ng=1
@@ -124,7 +129,21 @@ foreach stretch 1 2 3 4
 end
 alter @vclk[pwl] = corners
 
+* pacing corners
+let n_pace = floor(t_paced/5n + 0.5)
+let pace_corners = vector(2*(n_pace + 1))
+let k = 0
+while k le n_pace
+  let pace_corners[2*k] = k*5n
+  let pace_corners[2*k+1] = k - 2*floor(k/2)
+  let k = k + 1
+end
+alter @vpace[pwl] = pace_corners
+
 save i(vavdd) i(vdvdd) i(viref) v(rst_n) v(xdut.en_a) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
+* Steps are held to tmax (5 ns). Across a slow internal edge, such as bias_ok, a step of 40 ns
+* sent Newton off through ctrl, and the retry from that iterate converged with ctrl's flops
+* flipped, so the run went on from a wrong state.
 tran 50n 48.8u 0 $&tmax
 
 * states at the start of the enabled window and the end of the disabled one

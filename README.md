@@ -7,7 +7,10 @@ comparator's offset is trimmed once, at the first rising crossing of the rail, b
 successive-approximation search, and reset is released after a current-starved delay.
 Its 10 uA bias passes through a Redouté feedback current mirror. The loop holds the
 mirror's input node at low impedance, and an RC filter at the output gates keeps 1 MHz
-interference on the bias input out of the bias currents.
+interference on the bias input out of the bias currents. A Python model (`model/monitor.py`)
+predicts the falling threshold, hysteresis, EMI-induced shift and noise from block runs at
+each corner, and the datasheet (`doc/datasheet.md`) is written from it and from the
+sign-off runs.
 
 ## Block diagram
 

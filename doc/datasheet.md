@@ -33,7 +33,7 @@ supply_ok are schematics, and ctrl goes through the kit's stock OpenROAD flow.
 | avdd | supply | rail | monitored rail, 2.7 to 3.6 V, also the analog supply |
 | dvdd | supply | core | 1.2 V core supply of ctrl and the level shifters |
 | vss | supply | | ground |
-| iref | input | rail | 10 uA reference current into the mirror |
+| iref | input | rail | 10 uA reference current into the mirror, never driven above avdd (it is clamped about 0.6 V above avdd by a junction to the rail) |
 | vref | input | rail | 1.2 V reference |
 | clk | input | core | 10 MHz clock, stopped inside ctrl while idle |
 | en | input | core | enable; low powers the analog blocks down with the code kept |

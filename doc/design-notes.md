@@ -941,3 +941,54 @@ mirror's filtered output between the quiet window (10 to 20 us) and the injected
 to 42 us), not the injection's shift, which is therefore below about 0.3 nA. The row's
 50 nA stands either way, but the figure is read as that bound. The model's mirror shift
 (0.16 to 0.32 nA over the corners) comes from the same deck and carries the same drift.
+
+## Supply bench stops at node pd traced
+
+The supply runs with the rail at 3.3 and 3.6 V stopped through the same NaN retry as the
+trip runs, and the bench's reference diode had no part in it. A Verilog-A probe on every
+node of the bench and of the monitor, down to the cells' internal nets, printed each node
+at every Newton iteration of the failing steps. With the rail at 3.3 V the failing step is
+5.2 ns long, from 0.516 us, across supply_ok's release at a core supply of 0.62 V.
+dvdd_alive goes from 0.47 to 1.04 V in the first iteration, dd_n to -1.8 V in the second,
+and por_n rises. The stack nodes of the two reset synchroniser flops then swing to -11 and
++7 V, reset_n reaches 5.7 kV, and after 30 iterations every node stands near 1e47 V. With
+the rail at 3.6 V the failing step is 0.4 ns long, on the enable edge at 1.1 us. The bench's
+en buffer overshoots to 1.96 V, then the clock gate and the first reset synchroniser flop
+run away, up to 1e69 V. In both runs ngspice retries from that iterate at ever shorter
+steps, one evaluation each, down to 6e-20 s. pd stays at its 2.057 V (2.357 V at 3.6 V)
+until the last iteration. ngspice names the first node in the netlist's order that has not
+converged, and pd is the first there that no source holds. With the reference's lines moved
+below the monitor, the 3.3 V run stopped in the same step at node vref, and with refsup tied
+to avdd it stopped in the same step at pd.
+
+The 60 MHz pacing sine held the step through its truncation error only, and let the 5.2 ns
+step through. vpace is now a PWL with a corner every 5 ns up to 1.2 us. Every corner is a
+breakpoint, so steps stay under 3 ns through the power-up and the enable edge. The first
+2 us then went through in all 18 trial runs, at 2.7, 3.3 and 3.6 V, with corners every 4,
+5 and 6 ns and en edges of 1 and 20 ns. With the step cap still at 50 ns, the whole run at
+3.6 V went through but printed 34.6 uA with rst_n low in the enabled window. At 6.65 us a
+41 ns step across the slow rise of bias_ok sent Newton through ls_down and ctrl, and the
+retries from that iterate converged with ctrl's flops flipped (calibrated and done_s set,
+ok_s, en_s and the first reset synchroniser stage cleared), with no input changing. ctrl
+went back through reset, and was still in DELAY at 25.3 us. A retry can therefore also end
+in a wrong state without any message, so a run that goes through is judged by its
+printed states (rst_on, code_on) as well. The step is now held to 5 ns, as in the other
+whole-monitor benches, and a run takes about 9.5 minutes.
+
+The reference mirror's own supply refsup now ramps with the rail. At full rail from the
+start, it held iref about 0.62 V above the ramping avdd, and the 10 uA went into avdd
+through the drain junction of the mirror's input switch XM1, whose well is avdd. The
+current paths are as before (iref, avdd and dvdd counted apart), and the windows lie long
+after the ramp.
+
+| rail | enabled | disabled | rst_n at 25.3 us | run |
+|---|---|---|---|---|
+| 2.7 V | 34.05 uA | 37.6 nA | low, WAIT below the threshold | to its end |
+| 3.3 V | 24.33 uA | 38.8 nA | high | to its end |
+| 3.6 V | 24.85 uA | 38.9 nA | high | to its end |
+| 3.3 V, en never rising (`--at en_on=0`) | 0.036 uA | 36.1 nA | low | to its end |
+
+These are `signoff sim signoff/monitor.toml supply --corner typical` runs of the bench as
+it stands, at code 16 in every run. With en held low, the enabled figure falls to the
+disabled level. The stand-ins at a 2 ns step cap of the bench before this change read
+24.3 and 24.8 uA at 3.3 and 3.6 V.
