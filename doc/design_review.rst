@@ -160,8 +160,9 @@ Second review
      - en high before any search completed released reset with the lowest-trip code.
      - A calibrated flag, cleared only by por_n, sends an uncalibrated wake through the
        search, and a search cut by en is never kept.
-     - ctrl's cosimulation deck (en falling mid-search); no monitor bench yet
-     - fixed in ctrl; no monitor bench applies it yet (listed)
+     - ctrl's logic bench (en held low from power-up and raised late, en cutting the
+       search at three points)
+     - met: no code from a cut search kept, ready low, a full search at the next enable (logic bench, CI run at 34aca76)
    * - S4
      - serious
      - A dip to 2.0 V during the search kept a wrong code, because bias_ok stayed high.
@@ -345,9 +346,10 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - The supply bench never finished. Its runs reached signoff's 30-minute limit, while
        the pending list said they stopped in the first microsecond.
      - The supplies are ideal at the pins, the clock is an explicit PWL at 10 MHz over the
-       enabled and disabled windows and 1 MHz elsewhere, and a 60 MHz sine on a bench capacitor paces the
-       power-up. ctrl stays on the kit's cells. The disabled window opens 22 us after en
-       falls, once the divider's string has floated up to the rail.
+       enabled and disabled windows and 1 MHz elsewhere, and a PWL with a corner every 5 ns paces the
+       power-up and the enable edge. The reference mirror's supply ramps with the rail, and
+       the step is held to 5 ns. ctrl stays on the kit's cells. The disabled window opens
+       22 us after en falls, once the divider's string has floated up to the rail.
      - supply bench at 2.7, 3.3 and 3.6 V (rows supply_enabled and supply_disabled)
      - open: the 2.7 V run went through and the 3.3 and 3.6 V runs stopped at 0.52 and 1.10 us with "trouble with node pd" (tool rows), within the bench's time and not at signoff's limit; the pending reasons are written from that run (CI run at 4b63ca2)
    * - F13

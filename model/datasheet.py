@@ -154,8 +154,15 @@ def results(rows, run):
         entries = rows.get(name, [])
         cells = []
         for corner in CORNERS:
-            values = [value for where_corner, _, value, _ in entries if where_corner == corner]
-            cells.append(span(values) if values else "")
+            own = [(where, value) for where_corner, where, value, _ in entries if where_corner == corner]
+            points = [where for where, _ in own]
+            if not own:
+                cells.append("")
+            elif len(set(points)) == len(points) > 1 and not any("sample" in where for where in points):
+                # one value for each rail or condition, in the row's order
+                cells.append(" / ".join(number(value) for _, value in own))
+            else:
+                cells.append(span([value for _, value in own]))
         netlist = netlists.get(name, "extracted core" if not name.startswith(("logic", "flow")) else "synthesised logic")
         unit = entries[0][3] if entries else ""
         status = " (not in this run)" if not entries else ""
@@ -211,7 +218,8 @@ def plot_hysteresis(rows, path, run):
     axes.axhspan(30, 70, color="g", alpha=0.08)
     axes.set_xlabel("temperature (C), at each corner's process and core supply")
     axes.set_ylabel("hysteresis (mV)")
-    axes.legend(fontsize=7)
+    if axes.get_legend_handles_labels()[0]:
+        axes.legend(fontsize=7)
     save(fig, path, run)
 
 
@@ -225,7 +233,8 @@ def plot_release(rows, path, run):
     axes.axhspan(3, 8, color="g", alpha=0.08)
     axes.set_xlabel("rail ramp rate (V/us)")
     axes.set_ylabel("release after the crossing (us)")
-    axes.legend(fontsize=7)
+    if axes.get_legend_handles_labels()[0]:
+        axes.legend(fontsize=7)
     save(fig, path, run)
 
 
