@@ -50,10 +50,11 @@ typical: all layout
 
 # datasheet and README tables and plots from a finished signoff run of the monitor
 VALUES ?= build/signoff/monitor/spec/values.csv
+RUNS ?= $(dir $(VALUES))
 RUN ?= the last signoff run in build/signoff
 
 datasheet: venv
-	$(PYTHON) model/datasheet.py $(VALUES) --run "$(RUN)"
+	$(PYTHON) model/datasheet.py $(VALUES) --runs $(RUNS) --run "$(RUN)"
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

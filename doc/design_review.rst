@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was designed, and again later, by revie
 saw only the requirements and the plan. The first cut of the whole monitor was reviewed
 once it ran. Each table keeps the failing cases shown, their severity, the fix taken into
 the design, and the test or run that covers each one. The status column says what that
-test shows now. Figures name the run that made them. The "CI run at 4b63ca2" is the
-clean-clone run of ``.ci/run`` of 2026-12-26 at that commit, with the core extracted in
+test shows now. Figures name the run that made them. The "CI run at 34aca76" is the
+clean-clone run of ``.ci/run`` of 2026-12-26 at that commit, with an empty HOME, with the core extracted in
 every whole-monitor bench; other runs are named where they are used.
 
 First review
@@ -29,7 +29,7 @@ First review
      - Search at five clocks a bit (2.5 us), delay of 3.0 to 4.0 us with its threshold
        from vref, both synchronisers in the budget.
      - release bench (10 us ramp, 5 mV/us ramp, 1 us ramp), every corner
-     - met: 3.62 to 7.60 us over the three corners, and 7.40 to 7.80 us over ten samples after a 1 us ramp at slow_cold (CI run at 4b63ca2, extracted core)
+     - met: 3.62 to 7.60 us over the three corners, and 7.40 to 7.80 us over ten samples after a 1 us ramp at slow_cold (CI run at 34aca76, extracted core)
    * - R2
      - serious
      - The search read the comparator before it had settled, leaving a code near 3
@@ -38,7 +38,7 @@ First review
        resolves 1 mV within 300 ns at slow_cold. ctrl takes each bit from the first
        synchroniser stage, so the comparator has all three resolve clocks.
      - comparator bench (t_resolve_ns); trip bench offset_trimmed_mv
-     - resolution met: 156 to 240 ns over the corners (comparator bench, CI run at 4b63ca2). Residual after trim missed: -2.08 to +4.14 steps over the 29 samples that finished on the extracted core (CI run at 4b63ca2, see F11)
+     - resolution met: 156 to 240 ns over the corners (comparator bench, CI run at 34aca76). Residual after trim missed: -2.08 to +4.14 steps over the 29 samples that finished on the extracted core (CI run at 34aca76, see F11)
    * - R3
      - serious
      - Hysteresis followed the raw comp_ok, so the delay could start below vrise, and a
@@ -46,7 +46,7 @@ First review
      - Hysteresis flows while hyst_en is high and comp_ok is low or rel is low. ctrl
        holds hyst_en low in the search and in wake until ready.
      - wake bench at vfall + 20 mV (wake_resets); function bench at 20 mV/us
-     - met: no reset through either wake, and function check e, at the three corners (CI run at 4b63ca2, extracted core)
+     - met: no reset through either wake, and function check e, at the three corners (CI run at 34aca76, extracted core)
    * - R4
      - serious
      - A core supply rising after the rail never reset ctrl, and ls_up latches without
@@ -54,7 +54,7 @@ First review
      - supply_ok gives por_n as avdd_alive AND dvdd_alive, and dvdd_alive clamps every
        ls_up low.
      - function bench with dvdd 4 us after the rail (check a)
-     - met at the three corners (function check a, CI run at 4b63ca2)
+     - met at the three corners (function check a, CI run at 34aca76)
    * - R5
      - serious
      - A dip to 2.0 V during the search, or an unbiased comparator after a 1 us ramp,
@@ -64,7 +64,7 @@ First review
        and an input device on vref, which falls before the pair starves.
      - function bench, dip to 2.0 V in the search, then vfall measured (checks a and h);
        startup bench
-     - met at the three corners: vfall after the dip 2.9969 to 3.0008 V (function check h), bias at 2.61 to 2.70 us (startup bench), CI run at 4b63ca2
+     - met at the three corners: vfall after the dip 2.9969 to 3.0008 V (function check h), bias at 2.61 to 2.70 us (startup bench), CI run at 34aca76
    * - R6
      - serious
      - The delay capacitor had no reset, so a release followed 0.2 us after a 1 us
@@ -72,7 +72,7 @@ First review
      - An unstarved NMOS discharges the capacitor whenever start is low, and ctrl starts
        the delay only when done reads low.
      - function bench, 1 us brown-out and a dip during the delay (checks b and c)
-     - met at the three corners (function checks b and c, CI run at 4b63ca2, extracted core)
+     - met at the three corners (function checks b and c, CI run at 34aca76, extracted core)
    * - R7
      - serious
      - The clock ran on in sleep, decap fill leaked, and the supply bench saw no logic
@@ -80,14 +80,14 @@ First review
      - ctrl's clock is gated by sg13g2_lgcp_1 in RUN and SLEEP, and the supply bench runs
        ctrl's synthesised netlist on the kit's cells.
      - supply bench, enabled and disabled
-     - met at typical with the rail at 2.7 V: 37.2 nA disabled (CI run at 4b63ca2, extracted core). The 3.3 and 3.6 V runs stopped (tool rows): their 2 ns stand-ins give 39.3 and 39.4 nA (design notes)
+     - met at typical: 38.3, 39.5 and 39.6 nA disabled with the rail at 2.7, 3.3 and 3.6 V (CI run at 34aca76, extracted core)
    * - R8
      - serious
      - The emi bench trimmed with the injection on and had no quiet reference.
      - One run trims quietly, measures vfall and imon, injects with the code kept,
        measures again, then holds the rail at the quiet vfall + 50 mV for 50 periods.
      - emi bench
-     - met: 3.04 to 3.44 nA over the three corners, 0.069 nA with the injection off at typical (CI run at 4b63ca2, extracted core)
+     - met: 3.04 to 3.44 nA over the three corners, 0.069 nA with the injection off at typical (CI run at 34aca76, extracted core)
    * - R9
      - serious
      - CI time: about 55 min with a 10 MHz clock and 250 PSP devices.
@@ -104,7 +104,7 @@ First review
        through an rppd resistor) sets the current that the trim DAC and the hysteresis
        copy.
      - comparator bench (hyst_mv, trim_lsb_mv) and trip bench at every corner
-     - met for hysteresis: 48.1 to 54.8 mV at the rail over the three corners (trip bench, extracted core), and 19.4 to 22.2 mV at the comparator input (comparator bench). Trim step 1.12 to 1.27 mV over the corners (comparator bench). All from the CI run at 4b63ca2
+     - met for hysteresis: 48.1 to 54.7 mV at the rail over the three corners (trip bench, extracted core), and 19.4 to 22.2 mV at the comparator input (comparator bench). Trim step 1.12 to 1.27 mV over the corners (comparator bench). All from the CI run at 34aca76
    * - R11
      - moderate
      - After long sleep at 125 C the filter capacitor drains, and recharging it from
@@ -112,13 +112,13 @@ First review
      - The filter node is isolated while off, and a start-up kick charges it at about
        60 uA until the output branch conducts, at power-up and on wake.
      - wake bench with the filter node drained to 0 V
-     - met: ready 1.92 to 2.33 us after enable over the three corners, the filter node drained before the first wake (CI run at 4b63ca2, extracted core)
+     - met: ready 1.92 to 2.33 us after enable over the three corners, the filter node drained before the first wake (CI run at 34aca76, extracted core)
    * - R12
      - moderate
      - Enabled current reached 42 to 43 uA.
      - imon runs only with imon_en, ctrl's clock is gated once settled.
      - supply bench
-     - met at typical: 34.2 uA with the rail at 2.7 V, below the threshold (CI run at 4b63ca2, extracted core). The 3.3 and 3.6 V runs stopped (tool rows): their 2 ns stand-ins give 24.3 and 24.8 uA (design notes)
+     - met at typical: 34.1 uA with the rail at 2.7 V, below the threshold, and 24.3 and 24.9 uA at 3.3 and 3.6 V (CI run at 34aca76, extracted core)
    * - R13
      - minor
      - avdd_alive switched near 0.5 V, not 1 V.
@@ -148,13 +148,13 @@ Second review
        and rel and start are gated by intact, so the delay restarts from zero once the
        rail recovers. The sequence reads intact through a synchroniser of its own.
      - function bench, 0.45 us dip to 2.90 V (check d)
-     - met at the three corners (function check d, CI run at 4b63ca2)
+     - met at the three corners (function check d, CI run at 34aca76)
    * - S2
      - serious
      - Hysteresis stayed off after the first sleep and wake.
      - hyst_en rises with ready after a wake, before the delay can start.
      - function bench, hyst_en after the wake and vrise measured after it (checks g, h)
-     - met at the three corners (function checks g and h, CI run at 4b63ca2)
+     - met at the three corners (function checks g and h, CI run at 34aca76)
    * - S3
      - serious
      - en high before any search completed released reset with the lowest-trip code.
@@ -169,14 +169,14 @@ Second review
      - bias_ok from the replica tail and an input device on vref, at higher current
        density than the pair, so it falls at 2.27 to 2.42 V.
      - function bench, vfall measured after the dip (checks a and h)
-     - met at the three corners (function checks a and h, CI run at 4b63ca2)
+     - met at the three corners (function checks a and h, CI run at 34aca76)
    * - S5
      - serious
      - On a 1 us rail ramp the release came 8.7 to 9.7 us after the crossing.
      - The start-up kick charges the filter at power-up as well as on wake. The search
        hands over to the delay without a second qualification.
      - release bench with the 1 us ramp
-     - met: 7.20 to 7.60 us for the 1 us ramp over the corners without mismatch, 7.40 to 7.80 us over ten samples at slow_cold (CI run at 4b63ca2, extracted core)
+     - met: 7.10 to 7.60 us for the 1 us ramp over the corners without mismatch, 7.40 to 7.80 us over ten samples at slow_cold (CI run at 34aca76, extracted core)
 
 Review of the first cut
 -----------------------
@@ -214,13 +214,14 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        analog solution. A run that stops puts its bench's rows in the pending list with
        reasons that start with "tool:", and is repeated by ``signoff sim`` with the step
        held to 2 ns as its stand-in. After the fix of ctrl's race no run of the CI run at
-       506aaf0 stopped; with the release gate three runs of the CI run at 4b63ca2 did,
-       and their rows stand.
+       506aaf0 stopped; with the release gate three runs of the CI run at 4b63ca2 did.
+       The supply runs then went through once the supply bench was mended (F12), and
+       one trip run still stops.
      - every run of the whole-monitor benches at every corner and sample, and the rows
        trip_desyncs, emi_desyncs, release_desyncs, wake_desyncs, assert_desyncs,
        function_desyncs and override_desyncs. A stopped run counts through its "tool:"
        row and its 2 ns stand-in.
-     - open: 3 of the 83 runs of the CI run at 4b63ca2 stopped (trip slow_cold sample 6, supply at 3.3 and 3.6 V) and stand as tool rows with 2 ns stand-ins; every whole-monitor run that finished printed 0 desyncs. The CI run at 506aaf0 went through in all 83, and the full run at b62cf43 stopped in 6 (design notes)
+     - open: 1 of the 83 deck runs of the CI run at 34aca76 stopped (trip slow_cold sample 6, at 87.0 us) and stands as a tool row with its 2 ns stand-in; every whole-monitor run that finished printed 0 desyncs. The CI run at 506aaf0 went through in all 83, and the full run at b62cf43 stopped in 6 (design notes)
    * - F1
      - serious
      - A rail drop to 1.0 V within 20 ns starved the mirror and the comparator before the
@@ -233,7 +234,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - assert bench, drops to 1.0 and 1.3 V in 20 and 200 ns held 10 us (row
        drop_assert). function bench check i (rows function_typical and
        function_corners)
-     - met: no drop missed, assertion 0.27 to 0.48 us at the three corners on the extracted core (CI run at 4b63ca2)
+     - met: no drop missed, assertion 0.27 to 0.48 us at the three corners on the extracted core (CI run at 34aca76)
    * - F2
      - serious
      - Disabled current over 200 nA. The gate cell's own clock inverters toggled with the
@@ -244,7 +245,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        runs ctrl's synthesised netlist on the kit's cells.
      - supply bench at typical, rail at 2.7, 3.3 and 3.6 V (rows supply_enabled and
        supply_disabled)
-     - partly met: 34.2 uA enabled and 37.2 nA disabled with the rail at 2.7 V (CI run at 4b63ca2, extracted core). The 3.3 and 3.6 V runs stopped at 0.52 and 1.10 us (tool rows): their 2 ns stand-ins give 24.3 and 24.8 uA enabled, 39.3 and 39.4 nA disabled (design notes)
+     - met: 34.1, 24.3 and 24.9 uA enabled and 38.3, 39.5 and 39.6 nA disabled with the rail at 2.7, 3.3 and 3.6 V (CI run at 34aca76, extracted core)
    * - F3
      - serious
      - Release after a 1 us ramp at slow_cold came 7.81 us after the crossing without
@@ -256,7 +257,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        unchanged.
      - release bench, 1 us ramp at slow_cold over 10 mismatch samples (row
        release_fast_ramp)
-     - met: 7.40 to 7.80 us over the 10 samples, each with the delay run in full (CI run at 4b63ca2). In the CI run at 506aaf0, sample 8 met the row at 4.40 us only because ngspice skipped the delay in one step, and the release latch is now a gate (design notes)
+     - met: 7.40 to 7.80 us over the 10 samples, each with the delay run in full (CI run at 34aca76). In the CI run at 506aaf0, sample 8 met the row at 4.40 us only because ngspice skipped the delay in one step, and the release latch is now a gate (design notes)
    * - F4
      - serious
      - The emi bench read its quiet window at 3.3 V and its injected window at 3.12 V, so
@@ -267,7 +268,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        the comparator's tail at four times the mirror's comparator output, and its figures
        are divided by four. The run fails when rst_n is low where the hold begins.
      - emi bench with the injection off at typical (row emi_zero_injection)
-     - met: 0.069 nA with the injection off at typical on the extracted core (CI run at 4b63ca2)
+     - met: 0.069 nA with the injection off at typical on the extracted core (CI run at 34aca76)
    * - F5
      - serious
      - With trim_ovr dropped before any search had completed, code 0 stayed in use with
@@ -278,7 +279,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        reset, and the search runs from there.
      - override bench, trim_ovr high from power-up and dropped in RUN (rows override_drop
        and override_desyncs)
-     - met at the three corners (CI run at 4b63ca2)
+     - met at the three corners (CI run at 34aca76)
    * - F6
      - moderate
      - Statuses disagreed with the runs. R10, R11 and R13 carried a copied release figure,
@@ -302,7 +303,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - mirror_emi bench (rows mirror_ripple and mirror_dc_shift), mirror_loop
        (mirror_stability), startup (bias_startup) and wake (wake_time). core_emi on the
        drawn core (core_mirror_dc_shift)
-     - met: ripple 0.080 to 0.215%, DC shift 3.2 to 3.7 nA, phase margin 98.8 to 99.2 deg, start-up 2.61 to 2.70 us, and 0.13 to 0.30 nA on the extracted core (the monitor's and the core's runs in the CI run at 4b63ca2)
+     - met: ripple 0.080 to 0.215%, DC shift 3.2 to 3.7 nA, phase margin 98.8 to 99.2 deg, start-up 2.61 to 2.70 us, and 0.13 to 0.30 nA on the extracted core (the monitor's and the core's runs in the CI run at 34aca76)
    * - F8
      - moderate
      - With the rail at 0 V, vref fed about 27 uA into a calibration switch, because the
@@ -310,14 +311,14 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - The calibration switches on gp are NMOS alone. Their gates swing to the rail,
        which lets them pass 1.2 V from a rail of 2.7 V.
      - trip bench, vref's load at 10 ns with the rail at 0 V (row vref_load_unpowered)
-     - met: 0.083 to 0.087 uA at the three corners (CI run at 4b63ca2)
+     - met: 0.083 to 0.087 uA at the three corners (CI run at 34aca76)
    * - F9
      - moderate
      - CI took about 38 minutes against the 30-minute aim.
      - The supply bench, whose runs had reached the 30-minute limit, takes under 4 minutes
        a run (F12). The whole-monitor benches ramp slowly only near the trips.
      - CI wall time in the README
-     - missed: 2816 s, about 47 minutes, on 8 cores (CI run at 4b63ca2, README)
+     - missed: 4326 s, about 72 minutes, on 8 cores (CI run at 34aca76, README). It was 2816 s in the CI run at 4b63ca2, before the supply runs ran to their end at a 5 ns step and the model, logic bench, flow and their faults were added
    * - F10
      - moderate
      - The comparator and delay schematics were printed by scripts from device tables,
@@ -325,7 +326,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - The scripts are gone, and the .sch files are the sources.
      - schematics test (each block netlists to a subcircuit, and the levels above connect
        every port)
-     - met: the schematics test passes (pytest in the CI run at 4b63ca2)
+     - met: the schematics test passes (pytest in the CI run at 34aca76)
    * - F11
      - moderate
      - The search left about one step of residual, always of one sign, and the divider's
@@ -340,7 +341,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - trip bench, residual from vfall and the divider ratio in steps measured at codes 16
        and 17, over the samples at every corner (row trim_residual). The divider's Monte
        Carlo in the design notes
-     - missed: -2.08 to +4.14 steps over the 29 samples that finished on the extracted core, 17 outside 0.75, and -0.44 in the stand-in of slow_cold sample 6. Threshold 2.9936 to 3.0103 V (CI run at 4b63ca2)
+     - missed: -2.08 to +4.14 steps over the 29 samples that finished on the extracted core, 17 outside 0.75, and -0.44 in the stand-in of slow_cold sample 6. Threshold 2.9936 to 3.0103 V (CI run at 34aca76)
    * - F12
      - moderate
      - The supply bench never finished. Its runs reached signoff's 30-minute limit, while
@@ -351,7 +352,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        the step is held to 5 ns. ctrl stays on the kit's cells. The disabled window opens
        22 us after en falls, once the divider's string has floated up to the rail.
      - supply bench at 2.7, 3.3 and 3.6 V (rows supply_enabled and supply_disabled)
-     - open: the 2.7 V run went through and the 3.3 and 3.6 V runs stopped at 0.52 and 1.10 us with "trouble with node pd" (tool rows), within the bench's time and not at signoff's limit; the pending reasons are written from that run (CI run at 4b63ca2)
+     - met: the three runs went to their end in about 10 minutes each, and the rows are met (CI run at 34aca76). The stops at node pd were Newton runaways across supply_ok's release and the enable edge, with pd merely the first unconverged node (design notes)
    * - F13
      - serious
      - ``make typical`` failed on a fresh clone. It ran the trip bench with its mismatch

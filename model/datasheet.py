@@ -47,31 +47,39 @@ CHARACTERISTICS = [
 ]
 
 RESULTS = [
-    ("threshold_fall", "falling threshold after trim, 10 samples", "2.975 to 3.025 V"),
-    ("hysteresis", "hysteresis", "30 to 70 mV"),
-    ("emi_mirror_dc_shift", "mirror DC shift, 5 uA at 1 MHz", "under 50 nA"),
-    ("emi_threshold_shift", "threshold shift with injection", "under 5 mV"),
-    ("emi_no_false_reset", "false resets at vfall + 50 mV with injection", "0"),
-    ("release_delay", "release after the rising crossing (10 us, 5 mV/us and 1 us ramps)", "3 to 8 us"),
-    ("release_fast_ramp", "release after a 1 us ramp, 10 samples", "3 to 8 us"),
-    ("wake_time", "wake from enable", "under 3 us"),
-    ("assert_time", "reset assertion, 100 mV step", "under 1 us"),
-    ("drop_assert", "fast drops to 1.0 and 1.3 V left unreported", "0"),
-    ("supply_enabled", "supply current enabled, rail 2.7 / 3.3 / 3.6 V", "45 uA"),
-    ("supply_disabled", "supply current disabled, rail 2.7 / 3.3 / 3.6 V", "200 nA"),
-    ("function_corners", "whole sequence (function)", "1 (ok)"),
-    ("mirror_stability", "mirror phase margin, rail 2.7 and 3.6 V", "over 45 deg"),
-    ("bias_startup", "bias start-up after a 1 us ramp", "under 5 us"),
-    ("mirror_ripple", "mirror output ripple, block alone", "under 1%"),
-    ("comparator_resolve", "comparator resolution", "under 300 ns"),
-    ("delay_time", "delay block", "2.8 to 3.8 us"),
-    ("trim_residual", "search residual in steps, 10 samples", "within 0.75"),
-    ("model_agreement", "model against transistors, falling threshold", "within 5 mV"),
-    ("model_threshold", "model's falling threshold", "2.975 to 3.025 V"),
-    ("logic_bench", "logic bench and reset test failures", "0"),
-    ("flow_setup_slack", "routed ctrl, worst setup slack, slow and fast", "at least 0 ns"),
-    ("flow_hold_slack", "routed ctrl, worst hold slack, slow and fast", "at least 0 ns"),
-    ("flow_violations", "routed ctrl, violations", "0"),
+    ("threshold_fall", "falling threshold after trim, 10 samples", "2.975 to 3.025 V", "extracted core"),
+    ("hysteresis", "hysteresis", "30 to 70 mV", "extracted core"),
+    ("emi_mirror_dc_shift", "mirror DC shift, 5 uA at 1 MHz", "under 50 nA", "extracted core"),
+    ("emi_threshold_shift", "threshold shift with injection", "under 5 mV", "extracted core"),
+    ("emi_no_false_reset", "false resets at vfall + 50 mV with injection", "0", "extracted core"),
+    ("release_delay", "release after the rising crossing (10 us, 5 mV/us and 1 us ramps)", "3 to 8 us", "extracted core"),
+    ("release_fast_ramp", "release after a 1 us ramp, 10 samples", "3 to 8 us", "extracted core"),
+    ("wake_time", "wake from enable", "under 3 us", "extracted core"),
+    ("assert_time", "reset assertion, 100 mV step", "under 1 us", "extracted core"),
+    ("drop_assert", "fast drops to 1.0 and 1.3 V left unreported", "0", "extracted core"),
+    ("supply_enabled", "supply current enabled, rail 2.7 / 3.3 / 3.6 V", "45 uA", "extracted core"),
+    ("supply_disabled", "supply current disabled, rail 2.7 / 3.3 / 3.6 V", "200 nA", "extracted core"),
+    ("function_corners", "whole sequence (function)", "1 (ok)", "extracted core"),
+    ("mirror_stability", "mirror phase margin, rail 2.7 and 3.6 V", "over 45 deg", "mirror schematic"),
+    ("bias_startup", "bias start-up after a 1 us ramp", "under 5 us", "mirror schematic"),
+    ("mirror_ripple", "mirror output ripple, block alone", "under 1%", "mirror schematic"),
+    ("comparator_resolve", "comparator resolution", "under 300 ns", "comparator schematic"),
+    ("delay_time", "delay block", "2.8 to 3.8 us", "delay schematic"),
+    ("trim_residual", "search residual in steps, 10 samples", "within 0.75", "extracted core"),
+    ("model_agreement", "model against transistors, falling threshold", "within 5 mV", "model"),
+    ("model_threshold", "model's falling threshold", "2.975 to 3.025 V", "model"),
+    ("logic_bench", "logic bench and reset test failures", "0", "synthesised logic"),
+    ("flow_setup_slack", "routed ctrl, worst setup slack, slow and fast", "at least 0 ns", "routed logic"),
+    ("flow_hold_slack", "routed ctrl, worst hold slack, slow and fast", "at least 0 ns", "routed logic"),
+    ("flow_violations", "routed ctrl, violations", "0", "routed logic"),
+]
+
+# rows over mismatch samples that signoff leaves without values when one of their runs
+# stopped, read from the sample runs' own logs instead: row, bench, printed name, unit
+FROM_LOGS = [
+    ("threshold_fall", "trip", "vfall_v", "V"),
+    ("threshold_fall_untrimmed", "trip", "vfall_untrimmed_v", "V"),
+    ("trim_residual", "trip", "residual_lsb", ""),
 ]
 
 
@@ -98,6 +106,31 @@ def read_values(path):
     return rows
 
 
+def read_logs(rows, runs):
+    """Values of the rows in FROM_LOGS from each run folder's log, and the runs that printed none."""
+    stopped = []
+    for name, bench, printed, unit in FROM_LOGS:
+        if rows.get(name):
+            continue
+        folders = sorted(Path(runs, bench).glob("*_sample_*/run.log"))
+        if not folders:
+            sys.exit(f"datasheet: no runs of {bench} under {runs}")
+        for log in folders:
+            text = log.read_text(errors="replace")
+            found = re.findall(rf"^{printed}\s*=\s*(\S+)", text, re.MULTILINE)
+            where = log.parent.name.replace("_sample_", " sample ")
+            # measures still run on the waveform of an aborted transient, but the run is void
+            if len(found) != 1 or "simulation(s) aborted" in text:
+                stopped.append((name, where))
+                continue
+            try:
+                value = float(found[0])
+            except ValueError:
+                sys.exit(f"datasheet: {log}: {printed} = {found[0]} is not a number")
+            rows[name].append((where.split()[0], where, value, unit))
+    return stopped
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -108,11 +141,13 @@ def span(values):
 
 
 def typical_of(entries):
-    values = [value for corner, where, value, unit in entries if corner == "typical"]
-    if not values:
-        return ""
-    values.sort()
-    return number(values[len(values) // 2])
+    """The nominal run at typical with a 3.3 V rail, or the median of the typical runs."""
+    for nominal in ("typical", "typical vrail=3.3"):
+        values = [value for _, where, value, _ in entries if where == nominal]
+        if len(values) == 1:
+            return number(values[0])
+    values = sorted(value for corner, _, value, _ in entries if corner == "typical")
+    return number(values[len(values) // 2]) if values else ""
 
 
 def split_by_order(entries, labels):
@@ -149,8 +184,7 @@ def characteristics(rows, run):
 def results(rows, run):
     lines = [f"<!-- {GENERATED.format(run=run)} -->", "",
              "| row | limit | typical | slow_cold | fast_hot | netlist |", "|---|---|---|---|---|---|"]
-    netlists = {name: netlist for name, _, _, netlist, _ in CHARACTERISTICS}
-    for name, what, limit in RESULTS:
+    for name, what, limit, netlist in RESULTS:
         entries = rows.get(name, [])
         cells = []
         for corner in CORNERS:
@@ -163,7 +197,6 @@ def results(rows, run):
                 cells.append(" / ".join(number(value) for _, value in own))
             else:
                 cells.append(span([value for _, value in own]))
-        netlist = netlists.get(name, "extracted core" if not name.startswith(("logic", "flow")) else "synthesised logic")
         unit = entries[0][3] if entries else ""
         status = " (not in this run)" if not entries else ""
         lines.append(f"| {what}{status} | {limit} | " + " | ".join(f"{cell} {unit}".strip() if cell else "" for cell in cells)
@@ -242,9 +275,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="values.csv of signoff run signoff/monitor.toml")
     parser.add_argument("--run", required=True, help="the run that made the values, as the documents name it")
+    parser.add_argument("--runs", help="the run's spec folder, for rows that a stopped run left without values")
     args = parser.parse_args()
 
     rows = read_values(args.values)
+    if args.runs:
+        for name, where in read_logs(rows, args.runs):
+            print(f"datasheet: {name} has no value at {where}, whose run stopped")
     replace_between(ROOT / "doc" / "datasheet.md", "characteristics", characteristics(rows, args.run))
     replace_between(ROOT / "README.md", "results", results(rows, args.run))
     plot_threshold(rows, ROOT / "doc" / "threshold.png", args.run)

@@ -41,3 +41,27 @@ def test_garbled_or_missing_values_fail(tmp_path):
     (tmp_path / "values.csv").write_text("row,where\n")
     with pytest.raises(SystemExit):
         datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_values_from_the_runs_logs_skip_a_stopped_run(tmp_path):
+    good = tmp_path / "trip" / "typical_sample_11"
+    stopped = tmp_path / "trip" / "slow_cold_sample_16"
+    nominal = tmp_path / "trip" / "typical"
+    for folder in (good, stopped, nominal):
+        folder.mkdir(parents=True)
+    (good / "run.log").write_text("vfall_v             =  2.997692e+00\nresidual_lsb = -6.3e-01\n")
+    (stopped / "run.log").write_text("tran simulation(s) aborted\nvfall_v             =  2.999135e+00\n")
+    (nominal / "run.log").write_text("vfall_v             =  3.1e+00\n")
+    rows = {name: [] for name, _, _, _ in datasheet.FROM_LOGS}
+    missing = datasheet.read_logs(rows, tmp_path)
+    assert rows["threshold_fall"] == [("typical", "typical sample 11", 2.997692, "V")]
+    assert ("threshold_fall", "slow_cold sample 16") in missing
+
+
+def test_a_garbled_log_value_fails(tmp_path):
+    folder = tmp_path / "trip" / "typical_sample_11"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("vfall_v = nan-ish\n")
+    rows = {name: [] for name, _, _, _ in datasheet.FROM_LOGS}
+    with pytest.raises(SystemExit):
+        datasheet.read_logs(rows, tmp_path)
