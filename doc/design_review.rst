@@ -337,11 +337,13 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        600-sample Monte Carlo of the divider alone gives a ratio spread of 0.041%
        against 0.117% for the old units. Three fixed units on o1 during calibration and
        DAC units of 8 um2 centre the residual. After three attempts trim_residual is still
-       missed, with one sample at +1.05 step in the best of them.
+       missed, with one sample at +1.05 step in the best of them. The model later traced
+       the spread to a dead band of 2.5 to 4.5 mV in which each decision of the search
+       keeps the level of the one before it, because eq resets the first stage only.
      - trip bench, residual from vfall and the divider ratio in steps measured at codes 16
        and 17, over the samples at every corner (row trim_residual). The divider's Monte
        Carlo in the design notes
-     - missed: -2.08 to +4.14 steps over the 29 samples that finished on the extracted core, 17 outside 0.75, and -0.44 in the stand-in of slow_cold sample 6. Threshold 2.9936 to 3.0103 V (CI run at 34aca76)
+     - missed: -2.08 to +4.14 steps over the 29 samples that finished on the extracted core, 17 outside 0.75, and STANDIN in the stand-in of slow_cold sample 6. Threshold 2.9936 to 3.0103 V (CI run at 34aca76). The model bench, in the same run, fits the dead band at 2.52 to 4.46 mV over the corners
    * - F12
      - moderate
      - The supply bench never finished. Its runs reached signoff's 30-minute limit, while

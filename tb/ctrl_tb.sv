@@ -202,49 +202,34 @@ module ctrl_tb;
         if (rst_n === 1'b1 && !(comp_ok === 1'b1 && ready === 1'b1 && cal === 1'b0))
             fail($sformatf("rst_n released with comp_ok %b, ready %b, cal %b", comp_ok, ready, cal));
 
-    // ready must fall with a dropped override at once, as trim_out does
-    integer alive = 0, stale = 0;
+    // output monitors, each reporting once for each stretch that it lasts
+    integer alive = 0;
     logic   unknown_seen = 1'b0, search_released_seen = 1'b0;
-    logic   search_hyst_seen = 1'b0, override_seen = 1'b0;
+    logic   search_hyst_seen = 1'b0, override_seen = 1'b0, stale_seen = 1'b0;
+
+    task automatic watch(input logic bad, input logic seen, output logic seen_next, input string message);
+        if (bad && !seen) fail(message);
+        seen_next = bad;
+    endtask
 
     always @(negedge clk) begin
         alive = por_n === 1'b1 ? alive + 1 : 0;
 
         if (alive > LATENCY) begin
-            if ((^{rst_n, ready, trim_out, cal, eq, hyst_en, rel, start, en_a, imon_a}) === 1'bx) begin
-                if (!unknown_seen) fail("unknown output with por_n high");
-                unknown_seen = 1'b1;
-            end else begin
-                unknown_seen = 1'b0;
-            end
+            watch((^{rst_n, ready, trim_out, cal, eq, hyst_en, rel, start, en_a, imon_a}) === 1'bx,
+                  unknown_seen, unknown_seen, "unknown output with por_n high");
+            watch(cal === 1'b1 && rst_n !== 1'b0, search_released_seen, search_released_seen,
+                  "search running with rst_n released");
+            watch(cal === 1'b1 && hyst_en !== 1'b0, search_hyst_seen, search_hyst_seen,
+                  "hyst_en high during the search");
 
-            if (cal === 1'b1 && rst_n !== 1'b0) begin
-                if (!search_released_seen) fail("search running with rst_n released");
-                search_released_seen = 1'b1;
-            end else begin
-                search_released_seen = 1'b0;
-            end
-
-            if (cal === 1'b1 && hyst_en !== 1'b0) begin
-                if (!search_hyst_seen) fail("hyst_en high during the search");
-                search_hyst_seen = 1'b1;
-            end else begin
-                search_hyst_seen = 1'b0;
-            end
-
-            if (ready === 1'b1 && trim_ovr === 1'b0 && !code_fits(trim_out)) stale++;
-            else stale = 0;
-            if (stale == 1)
-                fail($sformatf("ready high with code %0d, uncalibrated for an offset of %0.2f steps",
-                               trim_out, offset));
+            // ready must fall with a dropped override at once, as trim_out does
+            watch(ready === 1'b1 && trim_ovr === 1'b0 && !code_fits(trim_out), stale_seen, stale_seen,
+                  $sformatf("ready high with code %0d, uncalibrated for an offset of %0.2f steps", trim_out, offset));
         end
 
-        if (trim_ovr === 1'b1 && trim_out !== trim_in) begin
-            if (!override_seen) fail($sformatf("trim_out %0d with trim_ovr high and trim_in %0d", trim_out, trim_in));
-            override_seen = 1'b1;
-        end else begin
-            override_seen = 1'b0;
-        end
+        watch(trim_ovr === 1'b1 && trim_out !== trim_in, override_seen, override_seen,
+              $sformatf("trim_out %0d with trim_ovr high and trim_in %0d", trim_out, trim_in));
     end
 
     // stimulus helpers

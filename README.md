@@ -98,8 +98,12 @@ as missed after three recorded attempts, and so does the fall level of dvdd_aliv
 The model agrees with the transistors within 0.14 mV on the falling threshold at every
 corner. Its noise estimate is 72 to 118 uV rms referred to the rail, which puts false
 trips with the rail 50 mV above the threshold out of reach (a rate below 1e-38000 per
-second). The supply-injection sweep (`doc/injection.md`) predicts the DC shift of the
-threshold from 1 to 400 MHz within 0.31 mV for 50 mV of ripple on the rail.
+second). For 50 mV of ripple on the rail, the supply-injection sweep (`doc/injection.md`)
+puts the rectified DC shift of the threshold below 0.31 mV from 1 to 400 MHz, and agrees
+with its transistor point at 100 MHz (-0.094 against -0.108 mV). At 1 MHz the comparator
+follows the ripple, and the transistors trip 21 mV above the quiet threshold. The model's
+false-reset margin is a bound that takes the whole ripple at the input pair, and it is
+negative from 1 to 116 MHz, while neither transistor point showed a false reset.
 
 ## Use
 

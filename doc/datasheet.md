@@ -156,5 +156,14 @@ The release points at 0.33 and 3.3 V/us are power-ups from 0 V in 10 us and 1 us
 its search. The point at 5 mV/us is the recovery from a brown-out, with the code kept, so it
 has no search.
 
-The supply-injection sweep from 1 to 400 MHz and its transistor points are in the
-injection report (`doc/injection.md`).
+![DC shift and false-reset margin against the injection's frequency, 50 mV on avdd](injection.png)
+
+The supply-injection sweep puts 50 mV of ripple on avdd from 1 to 400 MHz, with the
+rail held 50 mV above the falling threshold. The model's rectified DC shift stays below
+0.31 mV, and agrees with the transistor point at 100 MHz (-0.094 against -0.108 mV). Its
+margin takes the whole ripple at the input pair, so it is a bound: negative from 1 to
+116 MHz, where the tap follows avdd at up to 0.8 through the divider's capacitance,
+while neither transistor point (1 and 100 MHz) showed a false reset. At 1 MHz the
+comparator follows the ripple, and the falling trip comes 21 mV high. The sweep is
+schematic at the typical corner, and its record is the injection report
+(`doc/injection.md`, from `make injection`).
