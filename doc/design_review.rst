@@ -343,7 +343,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - trip bench, residual from vfall and the divider ratio in steps measured at codes 16
        and 17, over the samples at every corner (row trim_residual). The divider's Monte
        Carlo in the design notes
-     - missed: -2.08 to +4.14 steps over the 29 samples that finished on the extracted core, 17 outside 0.75, and STANDIN in the stand-in of slow_cold sample 6. Threshold 2.9936 to 3.0103 V (CI run at 34aca76). The model bench, in the same run, fits the dead band at 2.52 to 4.46 mV over the corners
+     - missed: -2.08 to +4.14 steps over the 29 samples that finished on the extracted core, 17 outside 0.75, and -0.44 in the stand-in of slow_cold sample 6. Threshold 2.9936 to 3.0103 V (CI run at 34aca76). The model bench, in the same run, fits the dead band at 2.52 to 4.46 mV over the corners
    * - F12
      - moderate
      - The supply bench never finished. Its runs reached signoff's 30-minute limit, while

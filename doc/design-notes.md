@@ -322,6 +322,15 @@ the CI run at 506aaf0 (23.5 and 24.0 uA), which is the delay's comparator and ra
 biased while the monitor runs (see the release gate below). The stand-in at 2.7 V was
 ended unfinished, as that run had gone through in the CI run.
 
+In the CI run at 34aca76, with ready gated in ctrl and the supply bench mended (see the
+supply bench's stops at node pd, below), 1 of the 83 deck runs stopped: trip slow_cold
+sample 6, again at 87.0 us. The three supply runs went to their end. The stand-in is that
+run's own deck from the CI run, with `2n` in its `tran` line, run by ngspice in a copy of
+the run's folder: vfall 2.9991 V, vrise 3.0601 V, hysteresis 61.0 mV, code 17, residual
+-0.44 steps, 0 desyncs, the same figures as the stand-in at e2e814d. threshold_fall
+stands on the pending list with its "tool:" reason, and trim_residual with its three
+recorded attempts.
+
 ## Hysteresis switch interrupted its current
 
 MNHSW switched the hysteresis current onto d1 and cut it off otherwise, so kh fell to
