@@ -90,7 +90,8 @@ every bench went to its end except the trip run at slow_cold, sample 6, which st
 with "timestep too small" at 87.0 us. ngspice 45 restores nothing after a failed step and
 the kit's OSDI PSP models evaluate at the NaN iterate, so every retry fails too. The
 threshold_fall row of that run stands in `signoff/pending` with a reason that starts with
-"tool:", and the run repeated with the step held to 2 ns is its stand-in (design notes).
+"tool:", and the run repeated with the step held to 2 ns is its stand-in (design notes):
+vfall 2.9991 V, hysteresis 61.0 mV and a residual of -0.44 steps.
 The search residual spreads over more than the ±0.75 step of its row, which stays listed
 as missed after three recorded attempts, and so does the fall level of dvdd_alive at a
 2.7 V rail. Every whole-monitor run printed 0 desyncs.
