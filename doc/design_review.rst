@@ -365,6 +365,6 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        every log and then returns their combined status.
      - ``make typical`` on a fresh clone (exit 0 with the figures printed, wall time in the
        design notes)
-     - met: ``make typical`` on a fresh clone of commit 84367f2 with an empty HOME exited
-       0 in 445 s and printed the six benches' figures, every row with a limit met at typical (design
+     - met: ``make typical`` on a fresh clone of commit ef9e983 with an empty HOME exited
+       0 in 483 s and printed the six benches' figures, every row with a limit met at typical (design
        notes)

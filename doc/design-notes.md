@@ -874,7 +874,10 @@ ctrl, the virtual environment and the core's layout, ran the trip, release, wake
 emi and function benches once each at typical without mismatch, side by side, and exited
 0 after 445 s of wall time. Every row with a limit that it printed was met (vfall 2.9977 V, hysteresis
 50.3 mV, release 3.98 to 7.30 us, wake 2.02 and 2.12 us, assertion 0.357 us, mirror DC
-shift 3.44 nA with the injection and 0.069 nA without, function met, 0 desyncs).
+shift 3.44 nA with the injection and 0.069 nA without, function met, 0 desyncs). The same
+on a fresh clone of commit ef9e983, after ctrl's ready gate and the model, logic bench and
+flow had landed, exited 0 after 483 s, with every row with a limit met and the same
+figures but for the threshold shift with the injection, 0.011 mV.
 
 ## Model of the falling threshold missed the search
 
