@@ -94,15 +94,12 @@ def noise_at_rail(frequency, output_density, gain):
     return math.sqrt(total) / gain[0], crossing_rate
 
 
-def false_trip_rate(margin, sigma, crossing_rate):
-    """Rice's rate of upward crossings of a level `margin` by Gaussian noise of rms sigma, 1/s."""
-    if sigma <= 0 or crossing_rate <= 0:
-        raise ValueError("the noise and its crossing rate must be positive")
-    return crossing_rate * math.exp(-margin ** 2 / (2 * sigma ** 2))
-
-
 def log10_false_trip_rate(margin, sigma, crossing_rate):
-    """The same rate as a power of ten, which stays finite where the rate underflows."""
+    """Rice's rate of upward crossings of a level `margin` by Gaussian noise of rms sigma.
+
+    It is returned as a power of ten of crossings per second, which stays finite where the
+    rate itself underflows.
+    """
     if sigma <= 0 or crossing_rate <= 0:
         raise ValueError("the noise and its crossing rate must be positive")
     return math.log10(crossing_rate) - margin ** 2 / (2 * sigma ** 2) / math.log(10)

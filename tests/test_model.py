@@ -111,13 +111,14 @@ def test_noise_is_referred_by_the_low_frequency_gain():
 
 
 def test_rice_rate_one_sigma_away():
-    assert monitor.false_trip_rate(1e-3, 1e-3, 1e6) == pytest.approx(1e6 * math.exp(-0.5))
     assert monitor.log10_false_trip_rate(1e-3, 1e-3, 1e6) == pytest.approx(math.log10(1e6 * math.exp(-0.5)))
 
 
 def test_rice_rate_falls_with_the_margin():
-    assert monitor.false_trip_rate(2e-3, 1e-3, 1e6) < monitor.false_trip_rate(1e-3, 1e-3, 1e6)
+    assert monitor.log10_false_trip_rate(2e-3, 1e-3, 1e6) < monitor.log10_false_trip_rate(1e-3, 1e-3, 1e6)
     assert monitor.log10_false_trip_rate(50e-3, 50e-6, 1e6) < -1e5
+    with pytest.raises(ValueError):
+        monitor.log10_false_trip_rate(1e-3, 0.0, 1e6)
 
 
 @pytest.mark.parametrize("bad", [

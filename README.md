@@ -96,10 +96,11 @@ The search residual spreads over more than the ±0.75 step of its row, which sta
 as missed after three recorded attempts, and so does the fall level of dvdd_alive at a
 2.7 V rail. Every whole-monitor run printed 0 desyncs.
 
-The model agrees with the transistors within 0.14 mV on the falling threshold at every
-corner. Its noise estimate is 72 to 118 uV rms referred to the rail, which puts false
+In the same run the model agrees with the transistors within 0.14 mV on the falling
+threshold at every corner. Its noise estimate is 72 to 118 uV rms referred to the rail, which puts false
 trips with the rail 50 mV above the threshold out of reach (a rate below 1e-38000 per
-second). For 50 mV of ripple on the rail, the supply-injection sweep (`doc/injection.md`)
+second). For 50 mV of ripple on the rail, the supply-injection sweep (`make injection` at
+commit d30e900, `doc/injection.md`)
 puts the rectified DC shift of the threshold below 0.31 mV from 1 to 400 MHz, and agrees
 with its transistor point at 100 MHz (-0.094 against -0.108 mV). At 1 MHz the comparator
 follows the ripple, and the transistors trip 21 mV above the quiet threshold. The model's

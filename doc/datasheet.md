@@ -21,7 +21,7 @@ search.
 ![Layout of the core: mirror and comparator](core_layout.png)
 
 The mirror and comparator are drawn as one core with common-centroid input and mirror
-pairs (0.110 mm2 with their capacitors). The divider, delay, level shifters and
+pairs (0.110 mm2 with their capacitors, as `layout/core.py` draws them). The divider, delay, level shifters and
 supply_ok are schematics, and ctrl goes through the kit's stock OpenROAD flow.
 
 ![ctrl after the stock OpenROAD flow](ctrl_routed.png)
@@ -33,7 +33,7 @@ supply_ok are schematics, and ctrl goes through the kit's stock OpenROAD flow.
 | avdd | supply | rail | monitored rail, 2.7 to 3.6 V, also the analog supply |
 | dvdd | supply | core | 1.2 V core supply of ctrl and the level shifters |
 | vss | supply | | ground |
-| iref | input | rail | 10 uA reference current into the mirror, never driven above avdd (it is clamped about 0.6 V above avdd by a junction to the rail) |
+| iref | input | rail | 10 uA reference current into the mirror, never driven above avdd (it is clamped about 0.6 V above avdd by a junction to the rail, as the supply bench's trace showed) |
 | vref | input | rail | 1.2 V reference |
 | clk | input | core | 10 MHz clock, stopped inside ctrl while idle |
 | en | input | core | enable; low powers the analog blocks down with the code kept |
@@ -56,7 +56,8 @@ ties both comparator inputs to vref, and searches the five trim bits MSB first. 
 takes five clocks: one with `eq`, which equalises the first stage, three to resolve and
 one to take the decision. The search takes 2.5 us. It then lowers `cal`, raises
 `hyst_en`, starts the delay and releases `rst_n` when `done` rises with `comp_ok` still
-high. A low `comp_ok` asserts `rst_n` at once and returns ctrl to waiting, with the code
+high. The delay block alone takes 3.02 to 3.56 us over the corners (delay bench, CI run
+at 34aca76). A low `comp_ok` asserts `rst_n` at once and returns ctrl to waiting, with the code
 and hysteresis kept.
 
 ```
@@ -68,7 +69,7 @@ start    ________________________________/‾‾‾‾‾‾‾‾‾‾‾‾�
 done     ____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾\_______________
 rst_n    ____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾\_______________
 ready    ________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-                 |<-- 2.5 us -->|<----- about 3.3 us ----->|
+                 |<-- 2.5 us -->|<---- 3.0 to 3.6 us ----->|
 ```
 
 `en` low powers the analog blocks down with the code kept, `rst_n` held and `ready`
@@ -128,9 +129,11 @@ transient ramp through the trip. It runs ctrl's search on the comparator's decis
 calibration, which a transient of the core gives for each code after a high and after a
 low decision.
 
-Those decisions carry a dead band of about 2.5 trim steps either side of the balance.
-`eq` equalises only the first stage, and within the three resolve clocks a small
-difference does not pull the second stage back from the last decision. The search
+Those decisions carry a dead band of 2.5 to 4.5 mV at the input, 2 to 4 trim steps,
+either side of the balance (model bench at the three corners, CI run at 34aca76).
+`eq` equalises only the first stage. The first stage resolves the right sign within the
+three resolve clocks, but the second stage's output starts from the rail of the last
+decision and does not slew past its threshold in time for a small difference. The search
 therefore stops short of the balance on the side of its first decisions, which is the
 one-sided residual that the trim_residual row shows over the mismatch samples.
 
@@ -166,4 +169,4 @@ margin takes the whole ripple at the input pair, so it is a bound: negative from
 while neither transistor point (1 and 100 MHz) showed a false reset. At 1 MHz the
 comparator follows the ripple, and the falling trip comes 21 mV high. The sweep is
 schematic at the typical corner, and its record is the injection report
-(`doc/injection.md`, from `make injection`).
+(`doc/injection.md`, from `make injection` at commit d30e900).

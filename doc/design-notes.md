@@ -886,7 +886,11 @@ ratio, the comparator's falls at codes 16 and 17, the search's decisions in cali
 and runs ctrl's search on those decisions. Its first form took each decision from a DC
 operating point and the trips from DC sweeps alone. At typical it put the balance in
 calibration between codes 17 and 18, so its search kept code 17, and it predicted
-3.0037 V against 2.9977 V from the trip bench, where the search kept code 16.
+3.0037 V (its deck run by ngspice at typical) against 2.9977 V from the trip bench
+(`signoff sim signoff/monitor.toml trip --corner typical --samples 0`), where the search
+kept code 16. Its first fine DC sweeps also found no fall: started inside the hysteresis
+band, the operating point settled on the low branch, so the falls are now swept with the
+hysteresis disarmed, which changes nothing while comp_ok is high.
 
 Two things were missing. On the trip bench's 2 mV/us ramp the comparator trips 1.21 mV
 late at the input (a slow transient ramp through the static trip), which the DC sweep
@@ -903,15 +907,25 @@ typical, slow_cold and fast_hot (`signoff sim signoff/monitor.toml model` at eac
 ## Search decisions keep the last level
 
 The dead band that the model fits is 2.97, 2.52 and 4.46 mV at the input at typical,
-slow_cold and fast_hot, 2 to 4 trim steps either side of the balance in calibration. It explains
+slow_cold and fast_hot (model bench, the same in `signoff sim` at each corner and in the
+CI run at 34aca76), 2 to 4 trim steps either side of the balance in calibration. It explains
 the search residual: the first trial (code 16) comes after comp_ok was high and keeps
 its bit, and each later trial within the band keeps the level of the trial before it,
 so the search ends short of the balance by up to the band, on the side of its first
 decisions. The three fixed units that calibration adds on o1 move the balance about
 two steps above the balance in operation, which centres the nominal residual but cannot
-remove a band that wide. A reset of the second stage during eq, or more resolve clocks,
-would narrow it; neither was tried, and trim_residual stays listed with its three
-recorded attempts.
+remove a band that wide.
+
+The waveforms show where the memory sits. The typical model deck of the CI run at 34aca76,
+repeated by ngspice with the calibration transient written out, gives at code 16 a
+first-stage difference (o1 less d1) of -24 mV after a high decision and -19 mV after a low
+one, 300 ns after eq falls, so the first stage resolves the same sign either way. out2,
+which eq does not touch, starts from the rail of the last decision, and after a low one it
+climbs only from 0.33 to 1.14 V in those 300 ns, short of the inverter's threshold. At
+code 15 the larger difference takes it to 1.49 V and comp_ok reads high. The band is
+therefore the second stage's slew from its last rail. An eq that also parks out2 near its
+threshold, or more resolve clocks, should narrow it. Neither was tried, and trim_residual
+stays listed with its three recorded attempts.
 
 ## ready stayed high after an override was dropped
 
@@ -1004,3 +1018,11 @@ These are `signoff sim signoff/monitor.toml supply --corner typical` runs of the
 it stands, at code 16 in every run. With en held low, the enabled figure falls to the
 disabled level. The stand-ins at a 2 ns step cap of the bench before this change read
 24.3 and 24.8 uA at 3.3 and 3.6 V.
+
+## Injection runs stopped at a 5 ns step
+
+Three of the injection sweep's transistor runs (divider and core with a sine on avdd)
+stopped with "timestep too small" with the step held to 5 ns. Where in the run they stopped
+was not recorded, so the mechanism is not shown. Held to 2 ns, or to 1/25 of the sine's
+period where that is shorter, every run of `make injection` at d30e900 went through, and `model/injection.py`
+fails a run whose log says it was aborted rather than reading its partial waveform.
