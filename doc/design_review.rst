@@ -276,10 +276,12 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        brown-out.
      - A change of trim_ovr opens the clock gate. A monitor that is neither calibrated
        nor overridden goes from DELAY or RUN back to WAIT, which drops rel and asserts
-       reset, and the search runs from there.
+       reset, and the search runs from there. ready is gated by calibrated or the raw
+       trim_ovr, so it falls with trim_out rather than two clocks later.
      - override bench, trim_ovr high from power-up and dropped in RUN (rows override_drop
-       and override_desyncs)
-     - met at the three corners (CI run at 34aca76)
+       and override_desyncs); ctrl's logic bench, which fails on ready high with an
+       uncalibrated code at any clock
+     - met at the three corners, and the logic bench passes with 0 failures (CI run at 34aca76)
    * - F6
      - moderate
      - Statuses disagreed with the runs. R10, R11 and R13 carried a copied release figure,
