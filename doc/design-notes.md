@@ -1026,3 +1026,11 @@ stopped with "timestep too small" with the step held to 5 ns. Where in the run t
 was not recorded, so the mechanism is not shown. Held to 2 ns, or to 1/25 of the sine's
 period where that is shorter, every run of `make injection` at d30e900 went through, and `model/injection.py`
 fails a run whose log says it was aborted rather than reading its partial waveform.
+
+The 3.3 V supply run of the CI run at 34aca76, repeated by ngspice with its currents and
+states written out, shows what the two windows average. From 25.3 to 25.8 us rst_n is
+high and en_a is high, and the total current averages 24.33 uA between the spikes of the
+clock edges. From 40 to 48.3 us, with en_a low, the floor has settled: it averages 38.1 nA
+against 39.5 nA in the measured window (48.3 to 48.8 us), and the clock-edge spikes of
+about ±50 uA balance out over whole periods. rst_n stays high in the disabled window, as
+the hold flop keeps it.
