@@ -20,6 +20,8 @@ module ctrl_tb;
     // Model delays end in a quarter nanosecond and stimulus in a half, so that
     // no model or stimulus event lands on a clock edge at 10 MHz.
     localparam real    BIAS_DELAY   = 500.25;
+    localparam real    DETECT_EARLY = 3.25;
+    localparam real    DETECT_RESET = 2000.0;
     localparam real    SEARCH_TIME  = 2500.0;
     localparam real    ASSERT_LIMIT = 20.0;
     localparam real    WAKE_LIMIT   = 3000.0;
@@ -37,6 +39,7 @@ module ctrl_tb;
     real  resolve = 150.25;
     real  track = 150.25;
     real  release_delay = 3200.25;
+    real  bias_delay = BIAS_DELAY;
     logic above = 1'b0;
 
     string  test = "start";
@@ -83,15 +86,29 @@ module ctrl_tb;
     always @(avdd or dvdd) por_n = avdd > AVDD_ALIVE && dvdd > DVDD_ALIVE;
 
     // bias
-    wire bias_power = en_a === 1'b1 && avdd > BIAS_RAIL;
+    // The bias comes up bias_delay after power. Its detector recovers slowly
+    // from power-down, so after an off time shorter than DETECT_RESET it
+    // reports bias almost at once.
+    wire     bias_power = en_a === 1'b1 && avdd > BIAS_RAIL;
+    logic    bias_live = 1'b0;
+    realtime bias_off_at = -1.0e9;
 
     always @(posedge bias_power) begin : bias_start
-        #(BIAS_DELAY) bias_ok = 1'b1;
+        if ($realtime - bias_off_at < DETECT_RESET) begin
+            #(DETECT_EARLY) bias_ok = 1'b1;
+            #(bias_delay - DETECT_EARLY) bias_live = 1'b1;
+        end else begin
+            #(bias_delay);
+            bias_live = 1'b1;
+            bias_ok = 1'b1;
+        end
     end
 
     always @(negedge bias_power) begin
         disable bias_start;
         bias_ok = 1'b0;
+        bias_live = 1'b0;
+        bias_off_at = $realtime;
     end
 
     // comparator
@@ -117,7 +134,7 @@ module ctrl_tb;
     // While eq is high the last decision holds.
     task automatic decide;
         real trip;
-        if (bias_ok !== 1'b1) begin
+        if (bias_live !== 1'b1) begin
             above = 1'b0;
         end else if (cal === 1'b1 && eq !== 1'b1) begin
             above = residual(trim_out) > 0.0;
@@ -131,7 +148,7 @@ module ctrl_tb;
     endtask
 
     // settle the outputs of a clock edge before reading them
-    always @(avdd or trim_out or cal or eq or hyst_en or rel or bias_ok or offset) begin
+    always @(avdd or trim_out or cal or eq or hyst_en or rel or bias_live or offset) begin
         #0.01;
         decide();
     end
@@ -445,6 +462,27 @@ module ctrl_tb;
         check(cal_rises == searches, "search ran after a dip");
     endtask
 
+    // a sleep too short for the bias detector to recover, rail at 3.3 V
+    task automatic short_sleep(input real length, input integer searches, input logic [4:0] code);
+        integer drops, readies;
+        real    woke;
+        drops = rst_falls;
+        readies = ready_rises;
+        off_edge();
+        en = 1'b0;
+        #(length);
+        en = 1'b1;
+        woke = $realtime;
+        `AWAIT(ready_rises > readies, 5000.0)
+        check(ready === 1'b1 && ready_rise_at - woke <= WAKE_LIMIT,
+              $sformatf("ready %0.2f us after a %0.1f us sleep", (ready_rise_at - woke) / 1000.0, length / 1000.0));
+        #5000;
+        check(rst_falls == drops && rst_n === 1'b1,
+              $sformatf("rst_n fell in a %0.1f us sleep or its wake", length / 1000.0));
+        check(cal_rises == searches, "search ran on wake");
+        check(trim_out == code, $sformatf("code %0d after wake, %0d before", trim_out, code));
+    endtask
+
     // sleep and wake
     task automatic sleep_and_wake;
         integer     searches, drops, releases, edges;
@@ -488,6 +526,13 @@ module ctrl_tb;
         check(cal_rises == searches, "search ran on wake");
         check(trim_out == code, $sformatf("code %0d after wake, %0d before", trim_out, code));
         check(rst_falls == drops && rst_n === 1'b1, "rst_n fell in sleep or wake");
+
+        // comp_ok 0.8 us after en_a, as at fast_hot
+        test = "sleeps of 0.3 and 1 us at 3.3 V";
+        bias_delay = 650.25;
+        short_sleep(300.0, searches, code);
+        short_sleep(1000.0, searches, code);
+        bias_delay = BIAS_DELAY;
 
         test = "dip after wake";
         releases = rst_rises;
