@@ -370,3 +370,25 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - met: ``make typical`` on a fresh clone of commit ef9e983 with an empty HOME exited
        0 in 483 s and printed the six benches' figures, every row with a limit met at typical (design
        notes)
+
+Later findings
+--------------
+
+Faults found in runs after the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 18 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - L1
+     - serious
+     - Wakes after 0.3 or 1 us of sleep reset the core at 3.3 V.
+     - WAKE waits for comp_ok, at most 2.0 us.
+     - wake bench, sleeps of 0.3 and 1 us
+     - met at every corner (wake bench, design notes)

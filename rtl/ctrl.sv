@@ -31,6 +31,9 @@ module ctrl (
         WAKE   = 3'd5
     } state_t;
 
+    // longest wait for the comparator on wake, 2.0 us
+    localparam logic [4:0] WAKE_CLOCKS = 5'd20;
+
     logic       asleep, clk_run, gclk_gated, gclk;
     logic       reset_n;
     logic [1:0] reset_sync;
@@ -38,7 +41,7 @@ module ctrl (
     logic       ok_s, bias_s, done_s, en_s, ovr_s;
 
     state_t     state, state_next;
-    logic [2:0] count, count_next;
+    logic [4:0] count, count_next;
     logic [4:0] trial, trial_next;
     logic [4:0] code, code_next;
     logic       calibrated, calibrated_next;
@@ -144,23 +147,27 @@ module ctrl (
 
         case (state)
             SLEEP: begin
-                count_next = 3'd0;
+                count_next = 5'd0;
                 if (en_s && trimmed) state_next = WAKE;
                 else if (en_s) state_next = WAIT;
             end
 
+            // After a short sleep bias_ok comes back within nanoseconds, long
+            // before comp_ok is valid, so the hold is handed over only once
+            // comp_ok reads high with the bias up. The first clocks of WAKE are
+            // skipped because ok_s may still carry a sample from before the
+            // sleep. A rail that is low at wake keeps comp_ok low, and the hold
+            // is then handed over after WAKE_CLOCKS, which asserts reset.
             WAKE: begin
                 if (!en_s) begin
                     state_next = SLEEP;
-                end else if (!bias_s) begin
-                    count_next = 3'd0;
-                end else if (count == 3'd4) begin
+                end else if ((count >= 5'd4 && bias_s && ok_s) || count == WAKE_CLOCKS) begin
                     state_next = WAIT;
                     if (rel_q) state_next = RUN;
-                    count_next = 3'd0;
+                    count_next = 5'd0;
                     hyst_next  = 1'b1;
                 end else begin
-                    count_next = count + 3'd1;
+                    count_next = count + 5'd1;
                 end
             end
 
@@ -172,9 +179,9 @@ module ctrl (
                 if (!en_s) begin
                     state_next = SLEEP;
                 end else if (!(ok_s && bias_s && intact_sync[0])) begin
-                    count_next = 3'd0;
-                end else if (count == 3'd1) begin
-                    count_next = 3'd0;
+                    count_next = 5'd0;
+                end else if (count == 5'd1) begin
+                    count_next = 5'd0;
                     if (trimmed) begin
                         state_next = DELAY;
                         hyst_next  = 1'b1;
@@ -187,7 +194,7 @@ module ctrl (
                         hyst_next  = 1'b0;
                     end
                 end else begin
-                    count_next = count + 3'd1;
+                    count_next = count + 5'd1;
                 end
             end
 
@@ -197,11 +204,11 @@ module ctrl (
                 if (!en_s || !bias_s) begin
                     state_next = SLEEP;
                     if (en_s) state_next = WAIT;
-                    count_next = 3'd0;
+                    count_next = 5'd0;
                     code_next  = 5'd0;
                     cal_next   = 1'b0;
-                end else if (count == 3'd4) begin
-                    count_next = 3'd0;
+                end else if (count == 5'd4) begin
+                    count_next = 5'd0;
                     // Take the bit from the first synchroniser stage, so that the
                     // comparator has all three resolve clocks. It has settled by then.
                     code_next  = (code & ~trial) | (ok_sync[0] ? trial : 5'd0) | (trial >> 1);
@@ -215,7 +222,7 @@ module ctrl (
                         eq_next = 1'b1;
                     end
                 end else begin
-                    count_next = count + 3'd1;
+                    count_next = count + 5'd1;
                 end
             end
 
@@ -274,7 +281,7 @@ module ctrl (
     always_ff @(posedge gclk or negedge reset_n)
         if (!reset_n) begin
             state       <= SLEEP;
-            count       <= 3'd0;
+            count       <= 5'd0;
             trial       <= 5'd0;
             code        <= 5'd0;
             calibrated  <= 1'b0;

@@ -74,9 +74,14 @@ ready    ________________________________/‾‾‾‾‾‾‾‾‾‾‾‾�
 
 `en` low powers the analog blocks down with the code kept, `rst_n` held and `ready`
 low. `en` high powers them up with hysteresis off and no search, so the comparator trips
-at the falling threshold, and `ready` rises within 3 us. Dropping `trim_ovr` before any
-search has completed drops `ready` at once and sends the monitor through reset and a
-search.
+at the falling threshold. `rst_n` stays held until `comp_ok` and `bias_ok` both read
+high, and then `ready` rises and `comp_ok` takes over, within 3 us. A rail below the
+falling threshold keeps `comp_ok` low, and ctrl then hands over 2.0 us after the analog
+blocks are powered, which asserts `rst_n`. After a sleep the divider's tap starts near
+the rail and reads high until it has settled, so a brown-out that began in sleep is
+reported up to 4.4 us after `en` rises (wake bench at slow_cold, signoff sim run in the design notes). Dropping
+`trim_ovr` before any search has completed drops `ready` at once and sends the monitor
+through reset and a search.
 
 ## Electrical characteristics
 

@@ -1034,3 +1034,59 @@ clock edges. From 40 to 48.3 us, with en_a low, the floor has settled: it averag
 against 39.5 nA in the measured window (48.3 to 48.8 us), and the clock-edge spikes of
 about ±50 uA balance out over whole periods. rst_n stays high in the disabled window, as
 the hold flop keeps it.
+
+## Wake after a short sleep reset the core
+
+With the rail at 3.3 V, a wake after 0.3 us of sleep asserted rst_n for 4.0 us at
+fast_hot, and wakes after 0.3 and 1 us did so at ss, 125 C and 1.32 V. In sleep en_b holds
+bias_ok low and cuts the bias detector's current, and the detector's node y returns to the
+rail only through MPBPU (0.3/100 um). After a short sleep y is still low, so bias_ok rose
+3 to 5 ns after en_a and then dipped once while the detector's current came back. WAKE
+qualified bias_ok alone for four clocks and handed rst_n from the hold flop to comp_ok
+0.70 us after en_a, while comp_ok needs 0.80 us at fast_hot and 0.99 us at ss, 125 C. The
+brown-out capture then cleared intact, and ctrl went through WAIT and the release delay
+again. After the 5 us sleeps of the wake bench bias_ok came 1.27 to 1.75 us after en_a,
+later than comp_ok, which hid the fault.
+
+WAKE now hands over once comp_ok and bias_ok both read high through their synchronisers.
+ok_s is not read in the first four clocks of WAKE, because after a sleep of a clock or two
+it can still hold a sample from before the sleep. A rail below the falling threshold keeps
+comp_ok low, so WAKE also hands over after 20 clocks (2.0 us after en_a), and the low
+comp_ok then asserts rst_n. The slowest comparator seen at wake came 1.17 us after en_a,
+at vfall + 20 mV at ss, 125 C. The bias detector is unchanged, so the core was not
+redrawn. The wake bench now sleeps 0.3 and 1 us at 3.3 V besides its two 5 us sleeps, and
+the logic bench's bias model reports bias within 3 ns of a wake after an off time under
+2 us, with comp_ok 0.8 us after en_a.
+
+| corner | wake_resets, ctrl of 8dc8a4a | wake_resets, now | wake time, now |
+|---|---|---|---|
+| fast_hot | 1 | 0 | 1.63 to 1.93 us |
+| typical | 0 | 0 | 1.13 to 1.72 us |
+| slow_cold | 0 | 0 | 1.42 to 1.73 us |
+| ss, 125 C, 1.32 V | 2 | 0 | 1.43 to 2.22 us |
+| ff, -40 C, 1.08 V | not run | 0 | 1.23 to 1.42 us |
+
+Each figure is from one run of the wake bench on the extracted core by `signoff sim
+signoff/monitor.toml wake --corner CORNER`, with `--at temp=125 --at vdd=1.32` on
+slow_cold and `--at temp=-40 --at vdd=1.08` on fast_hot for the crossings. The run with
+the earlier ctrl at ss, 125 C is that command's slow_cold deck with its temperature and
+core supply edited, run by ngspice, and the bias and comparator times come from the same
+decks with their waveforms written out.
+
+## Brown-out in sleep reported late at wake
+
+The wake bench also lets the rail fall to 2.90 V during a 5 us sleep. rst_n fell 2.33 us
+after en at fast_hot, 3.26 us at typical and 4.38 us at slow_cold (3.50 us at ss, 125 C),
+against the 3 us of the project's row wake_low_rail_assert, in the runs of the table
+above. The divider's switch opens the string at its foot in sleep, so the string floats up
+toward the rail. In a shortened deck of the same sleep and fall the tap stood at 2.75 V
+after 5 us at typical. At wake the tap falls
+back through the units' resistance and capacitance and crosses vref about 3 us after en_a
+at typical. Until then comp_ok reads the rail as high whatever its level, and ctrl hands
+over on that reading. The earlier ctrl asserted at the same moment, 4.39 us after en at
+slow_cold in a shortened deck of the same sleep and fall run by ngspice, because rst_n
+falls only when comp_ok does. A tap that starts low in its place would slow every wake
+with a good rail, since a rail 20 mV above the threshold leaves the tap only 8 mV to
+settle into. The mend belongs to the divider, for example a tap held near its working
+level through sleep or a faster string at wake, and is not made here. The row stays listed
+as missed.
