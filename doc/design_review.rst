@@ -392,3 +392,9 @@ Faults found in runs after the reviews above.
      - WAKE waits for comp_ok, at most 2.0 us.
      - wake bench, sleeps of 0.3 and 1 us
      - met at every corner (wake bench, design notes)
+   * - L2
+     - minor
+     - The datasheet's release, assertion and hysteresis rows named no ramp or step.
+     - Each row, or the sentence beside it, names its condition.
+     - datasheet
+     - done

@@ -55,14 +55,14 @@ samples' figures are read from their own run logs, and the stopped run is left o
 | row | limit | typical | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
 | falling threshold after trim, 10 samples | 2.975 to 3.025 V | 2.995 to 3.004 V | 2.995 to 3.004 V | 2.994 to 3.01 V | extracted core |
-| hysteresis | 30 to 70 mV | 50.34 mV | 54.74 mV | 48.13 mV | extracted core |
+| hysteresis on 2 mV/us ramps | 30 to 70 mV | 50.34 mV | 54.74 mV | 48.13 mV | extracted core |
 | mirror DC shift, 5 uA at 1 MHz | under 50 nA | 3.437 nA | 3.042 nA | 3.161 nA | extracted core |
 | threshold shift with injection | under 5 mV | 0.011 mV | 0.034 mV | 0.011 mV | extracted core |
 | false resets at vfall + 50 mV with injection | 0 | 0 | 0 | 0 | extracted core |
 | release after the rising crossing (10 us, 5 mV/us and 1 us ramps) | 3 to 8 us | 3.982 to 7.301 us | 4.227 to 7.599 us | 3.617 to 7.099 us | extracted core |
 | release after a 1 us ramp, 10 samples | 3 to 8 us |  | 7.401 to 7.801 us |  | extracted core |
 | wake from enable | under 3 us | 2.025 to 2.124 us | 1.924 to 2.127 us | 2.127 to 2.325 us | extracted core |
-| reset assertion, 100 mV step | under 1 us | 0.3578 us | 0.2727 us | 0.4794 us | extracted core |
+| reset assertion, 10 ns step from 3.10 to 2.90 V | under 1 us | 0.3578 us | 0.2727 us | 0.4794 us | extracted core |
 | fast drops to 1.0 and 1.3 V left unreported | 0 | 0 | 0 | 0 | extracted core |
 | supply current enabled, rail 2.7 / 3.3 / 3.6 V | 45 uA | 34.05 / 24.33 / 24.85 uA |  |  | extracted core |
 | supply current disabled, rail 2.7 / 3.3 / 3.6 V | 200 nA | 38.27 / 39.48 / 39.58 nA |  |  | extracted core |

@@ -99,14 +99,14 @@ netlist and every other block as its schematic. "model" means the Python model i
 |---|---|---|---|---|---|---|
 | Falling threshold after trim | 2.994 | 2.999 | 3.01 | V | 2.975 to 3.025 V | extracted core, 29 runs (29 mismatch samples) |
 | Falling threshold before trim | 2.988 | 2.998 | 3.004 | V | reported | extracted core, 29 runs (29 mismatch samples) |
-| Hysteresis (rising minus falling threshold) | 48.13 | 50.34 | 54.74 | mV | 30 to 70 mV | extracted core, 3 runs |
+| Hysteresis on 2 mV/us ramps (rising minus falling threshold) | 48.13 | 50.34 | 54.74 | mV | 30 to 70 mV | extracted core, 3 runs |
 | Offset left by the search, in trim steps | -2.078 | -0.3512 | 4.136 |  | -0.75 to 0.75 | extracted core, 29 runs (29 mismatch samples) |
 | Reset release after the rising crossing, 10 us power-up | 6.385 | 6.581 | 6.781 | us | 3 to 8 us | extracted core, 3 runs |
 | Reset release after the rising crossing, 5 mV/us ramp | 3.617 | 3.982 | 4.227 | us | 3 to 8 us | extracted core, 3 runs |
 | Reset release after the rising crossing, 1 us power-up | 7.099 | 7.301 | 7.599 | us | 3 to 8 us | extracted core, 3 runs |
 | Reset release after a 1 us power-up, over mismatch | 7.401 |  | 7.801 | us | 3 to 8 us | extracted core, 10 runs (10 mismatch samples) |
 | Wake from enable, trim kept | 1.924 | 2.124 | 2.325 | us | under 3 us | extracted core, 6 runs |
-| Reset asserted after a 100 mV step below the threshold | 0.2727 | 0.3578 | 0.4794 | us | under 1 us | extracted core, 3 runs |
+| Reset asserted after a 10 ns step from 3.10 to 2.90 V | 0.2727 | 0.3578 | 0.4794 | us | under 1 us | extracted core, 3 runs |
 | Supply current, enabled | 24.33 | 24.33 | 34.05 | uA | at most 45 uA | extracted core, 3 runs |
 | Supply current, disabled, trim kept | 38.27 | 39.48 | 39.58 | nA | at most 200 nA | extracted core, 3 runs |
 | Mirror output DC shift, 5 uA at 1 MHz on the 10 uA input | 3.042 | 3.437 | 3.437 | nA | under 50 nA | extracted core, 3 runs |
@@ -123,6 +123,11 @@ netlist and every other block as its schematic. "model" means the Python model i
 | rms noise referred to the rail, estimate from .noise | 72.4 | 74.21 | 118.2 | uV | reported | model, 3 runs |
 | False trips at vfall + 50 mV, power of ten per second, estimate | -1.036e+05 | -9.857e+04 | -3.883e+04 |  | reported | model, 3 runs |
 <!-- end characteristics -->
+
+Hysteresis is read on 2 mV/us ramps, where the comparator's delay lowers the falling trip
+and raises the rising one, so a slower rail sees a smaller hysteresis. Reset assertion is
+read on a 10 ns step from 3.10 to 2.90 V, and a step from a higher rail asserts later,
+because the comparator's output has further to slew.
 
 ## Threshold and trim
 
@@ -162,7 +167,11 @@ of crossings of that margin, whose frequency is the rms frequency of the output 
 
 The release points at 0.33 and 3.3 V/us are power-ups from 0 V in 10 us and 1 us, each with
 its search. The point at 5 mV/us is the recovery from a brown-out, with the code kept, so it
-has no search.
+has no search. The release rows hold for a rail that rises from 0 V in 1 us or longer. A
+power-up in 0.1 us releases later than 8 us at slow_cold (8.23 us, with 7.93 us at typical
+and 7.73 us at fast_hot, in one ngspice run at each corner of the wake bench's deck with its
+stimulus replaced by that power-up, extracted core, commit 7c9b567), because the bias
+start-up then falls inside the counted time.
 
 ![DC shift and false-reset margin against the injection's frequency, 50 mV on avdd](injection.png)
 
