@@ -7,7 +7,8 @@ once it ran. Each table keeps the failing cases shown, their severity, the fix t
 the design, and the test or run that covers each one. The status column says what that
 test shows now. Figures name the run that made them. The "CI run at 34aca76" is the
 clean-clone run of ``.ci/run`` of 2026-12-26 at that commit, with an empty HOME, with the core extracted in
-every whole-monitor bench; other runs are named where they are used.
+every whole-monitor bench. The "CI run at 18999ae" is the same kind of run of 2026-12-27 at that
+commit. Other runs are named where they are used.
 
 First review
 ------------
@@ -46,7 +47,7 @@ First review
      - Hysteresis flows while hyst_en is high and comp_ok is low or rel is low. ctrl
        holds hyst_en low in the search and in wake until ready.
      - wake bench at vfall + 20 mV (wake_resets); function bench at 20 mV/us
-     - met: no reset through either wake, and function check e, at the three corners (CI run at 34aca76, extracted core)
+     - met: no reset through the four wakes of the wake bench at the three corners (CI run at 18999ae, extracted core), and function check e at the three corners (CI run at 34aca76)
    * - R4
      - serious
      - A core supply rising after the rail never reset ctrl, and ls_up latches without
@@ -112,7 +113,7 @@ First review
      - The filter node is isolated while off, and a start-up kick charges it at about
        60 uA until the output branch conducts, at power-up and on wake.
      - wake bench with the filter node drained to 0 V
-     - met: ready 1.92 to 2.33 us after enable over the three corners, the filter node drained before the first wake (CI run at 34aca76, extracted core)
+     - met: ready 1.52 to 1.73 us after enable with the filter node drained before the wake, at the three corners (CI run at 18999ae, extracted core)
    * - R12
      - moderate
      - Enabled current reached 42 to 43 uA.
@@ -391,7 +392,7 @@ Faults found in runs after the reviews above.
      - Wakes after 0.3 or 1 us of sleep reset the core at 3.3 V.
      - WAKE waits for comp_ok, at most 2.0 us.
      - wake bench, sleeps of 0.3 and 1 us
-     - met at every corner (wake bench, design notes)
+     - met at every corner (CI run at 18999ae)
    * - L2
      - minor
      - The datasheet's release, assertion and hysteresis rows named no ramp or step.

@@ -1071,7 +1071,9 @@ signoff/monitor.toml wake --corner CORNER`, with `--at temp=125 --at vdd=1.32` o
 slow_cold and `--at temp=-40 --at vdd=1.08` on fast_hot for the crossings. The run with
 the earlier ctrl at ss, 125 C is that command's slow_cold deck with its temperature and
 core supply edited, run by ngspice, and the bias and comparator times come from the same
-decks with their waveforms written out.
+decks with their waveforms written out. The earlier ctrl's one reset at fast_hot came in
+the window of the 0.3 us sleep, and the same ctrl counted none in the CI run at 34aca76,
+whose wake bench had only the 5 us sleeps, so wake_resets moves with the short sleeps.
 
 ## Brown-out in sleep reported late at wake
 
@@ -1090,3 +1092,25 @@ with a good rail, since a rail 20 mV above the threshold leaves the tap only 8 m
 settle into. The mend belongs to the divider, for example a tap held near its working
 level through sleep or a faster string at wake, and is not made here. The row stays listed
 as missed.
+
+## Supply run at 2.7 V stopped after the wake change
+
+In the CI run at 18999ae the supply bench's run with the rail at 2.7 V stopped with
+"timestep too small" at 6.606 us ("trouble with node vref"), while the runs at 3.3 and
+3.6 V went to their end. It stopped 5.8 ns after a rising edge of the bench's 1 MHz clock,
+1.0 us after en_a rose, while the bias and the divider's tap were still settling (the tap
+at 1.40 V against 1.08 V settled). The same deck at commit 34aca76 went through. ctrl runs
+here as its synthesised netlist on the kit's transistors, and the wider count changed that
+netlist, so the step sequence differs from that run's. Repeated by ngspice with its
+waveforms written out, the run stops at the same time again, which is the ngspice defect
+of the runs that stop at switching events. The same deck with only the step cap changed to
+4 ns went to its end and gave 34.66 uA enabled and 39.05 nA disabled at code 16, against
+34.05 uA and 38.27 nA in the CI run at 34aca76, so the supply rows stand in the pending
+list as "tool:" rows with this stand-in. Which device diverges first was not traced.
+
+## Function run at slow_cold reached the run limit
+
+In the CI run at 18999ae the function bench at slow_cold had not finished after signoff's
+30 minutes, while its runs at typical and fast_hot took about 23 minutes each. That run
+took 142 minutes in all on its machine against 72 minutes for nearly the same runs at
+34aca76, so every run was about twice as long. The bench now has 60 minutes.
