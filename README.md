@@ -91,17 +91,18 @@ gave no value. The trip run at slow_cold, sample 6, stopped with "timestep too s
 87.0 us, as it has in every run since the core was extracted. ngspice 45 restores nothing
 after a failed step and the kit's OSDI PSP models evaluate at the NaN iterate, so every
 retry fails too. Its rows stand in `signoff/pending` with reasons that start with "tool:",
-and the run repeated with the step held to 2 ns is its stand-in (design notes): vfall
-2.9991 V, hysteresis 61.0 mV and a residual of -0.44 steps. The supply run with the rail
-at 2.7 V stopped the same way at 6.6 us. Its stand-in, the same deck with the step held to
-4 ns, gave 34.66 uA enabled and 39.05 nA disabled, and its rows stand in the pending list
-as "tool:" rows. The function run at slow_cold reached signoff's 30-minute limit of a run
-on that machine, and the function bench now has 60 minutes. Every other whole-monitor run
-went to its end and printed 0 desyncs. The search residual spreads over more than the
-±0.75 step of its row, which stays listed as missed after three recorded attempts, and so
-does the fall level of dvdd_alive at a 2.7 V rail. A brown-out that began in sleep is
-reported 2.3 to 4.4 us after the wake, against the project's own 3 us row, because the
-divider's tap starts near the rail after a sleep (design notes).
+and the same run of the CI run at 34aca76, repeated with the step held to 2 ns, stands in
+for it (design notes): vfall 2.9991 V, hysteresis 61.0 mV and a residual of -0.44 steps.
+The supply run with the rail at 2.7 V stopped the same way at 6.6 us. Its stand-in, the
+same deck with the step held to 4 ns, gave 34.66 uA enabled and 39.05 nA disabled, and its
+rows stand in the pending list as "tool:" rows. The function run at slow_cold reached
+signoff's 30-minute limit of a run on that machine, and the function bench now has 60
+minutes. Every other whole-monitor run went to its end and printed 0 desyncs. The search
+residual spreads over more than the ±0.75 step of its row, which stays listed as missed
+after three recorded attempts, and so does the fall level of dvdd_alive at a 2.7 V rail. A
+brown-out that began in sleep is reported 2.3 to 4.4 us after the wake, against the
+project's own 3 us row, because the divider's tap starts near the rail after a sleep
+(design notes).
 
 In the same run the model agrees with the transistors within 0.15 mV on the falling
 threshold at every corner. Its noise estimate is 72 to 118 uV rms referred to the rail, which puts false
