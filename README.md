@@ -97,7 +97,9 @@ The supply run with the rail at 2.7 V stopped the same way at 6.6 us. Its stand-
 same deck with the step held to 4 ns, gave 34.66 uA enabled and 39.05 nA disabled, and its
 rows stand in the pending list as "tool:" rows. The function run at slow_cold reached
 signoff's 30-minute limit of a run on that machine, and the function bench now has 60
-minutes. Every other whole-monitor run went to its end and printed 0 desyncs. The search
+minutes. With them, the same run by `signoff sim signoff/monitor.toml function --corner
+slow_cold` at commit 6f041c9 went to its end in 38 minutes with every check met and no
+desync. Every other whole-monitor run went to its end and printed 0 desyncs. The search
 residual spreads over more than the ±0.75 step of its row, which stays listed as missed
 after three recorded attempts, and so does the fall level of dvdd_alive at a 2.7 V rail. A
 brown-out that began in sleep is reported 2.3 to 4.4 us after the wake, against the

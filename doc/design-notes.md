@@ -1113,4 +1113,6 @@ list as "tool:" rows with this stand-in. Which device diverges first was not tra
 In the CI run at 18999ae the function bench at slow_cold had not finished after signoff's
 30 minutes, while its runs at typical and fast_hot took about 23 minutes each. That run
 took 142 minutes in all on its machine against 72 minutes for nearly the same runs at
-34aca76, so every run was about twice as long. The bench now has 60 minutes.
+34aca76, so every run was about twice as long. The bench now has 60 minutes. With them,
+`signoff sim signoff/monitor.toml function --corner slow_cold` at commit 6f041c9 went to
+its end in 38 minutes with every check met (ok = 1) and no desync.
