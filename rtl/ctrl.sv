@@ -156,8 +156,11 @@ module ctrl (
             // before comp_ok is valid, so the hold is handed over only once
             // comp_ok reads high with the bias up. The first clocks of WAKE are
             // skipped because ok_s may still carry a sample from before the
-            // sleep. A rail that is low at wake keeps comp_ok low, and the hold
-            // is then handed over after WAKE_CLOCKS, which asserts reset.
+            // sleep. Where comp_ok never reads high, as for a rail that is low
+            // at wake, the hold is handed over after WAKE_CLOCKS, which asserts
+            // reset. After a long sleep the divider's tap starts near the rail,
+            // so a low rail reads high at first and asserts reset only once the
+            // tap has settled.
             WAKE: begin
                 if (!en_s) begin
                     state_next = SLEEP;

@@ -72,16 +72,15 @@ ready    ________________________________/‾‾‾‾‾‾‾‾‾‾‾‾�
                  |<-- 2.5 us -->|<---- 3.0 to 3.6 us ----->|
 ```
 
-`en` low powers the analog blocks down with the code kept, `rst_n` held and `ready`
-low. `en` high powers them up with hysteresis off and no search, so the comparator trips
-at the falling threshold. `rst_n` stays held until `comp_ok` and `bias_ok` both read
-high, and then `ready` rises and `comp_ok` takes over, within 3 us. A rail below the
-falling threshold keeps `comp_ok` low, and ctrl then hands over 2.0 us after the analog
-blocks are powered, which asserts `rst_n`. After a sleep the divider's tap starts near the
-rail and reads high until it has settled, so a brown-out that began in sleep is reported
-up to 4.4 us after `en` rises (wake bench at slow_cold, CI run at 18999ae). Dropping
-`trim_ovr` before any search has completed drops `ready` at once and sends the monitor
-through reset and a search.
+`en` low powers the analog blocks down with the code kept, `rst_n` held and `ready` low.
+`en` high powers them up with hysteresis off and no search, so the comparator trips at the
+falling threshold. `rst_n` stays held until `comp_ok` and `bias_ok` both read high, and
+then `ready` rises and `comp_ok` takes over, within 3 us. Where `comp_ok` never reads
+high, ctrl hands over 2.0 us after the analog blocks are powered, which asserts `rst_n`.
+After a sleep, though, the divider's tap starts near the rail and reads high until it has
+settled, so a brown-out that began in sleep is reported up to 4.4 us after `en` rises
+(wake bench at slow_cold, CI run at 18999ae). Dropping `trim_ovr` before any search has
+completed drops `ready` at once and sends the monitor through reset and a search.
 
 ## Electrical characteristics
 

@@ -1050,13 +1050,14 @@ later than comp_ok, which hid the fault.
 
 WAKE now hands over once comp_ok and bias_ok both read high through their synchronisers.
 ok_s is not read in the first four clocks of WAKE, because after a sleep of a clock or two
-it can still hold a sample from before the sleep. A rail below the falling threshold keeps
-comp_ok low, so WAKE also hands over after 20 clocks (2.0 us after en_a), and the low
-comp_ok then asserts rst_n. The slowest comparator seen at wake came 1.17 us after en_a,
-at vfall + 20 mV at ss, 125 C. The bias detector is unchanged, so the core was not
-redrawn. The wake bench now sleeps 0.3 and 1 us at 3.3 V besides its two 5 us sleeps, and
-the logic bench's bias model reports bias within 3 ns of a wake after an off time under
-2 us, with comp_ok 0.8 us after en_a.
+it can still hold a sample from before the sleep. Where comp_ok never reads high, WAKE
+also hands over after 20 clocks (2.0 us after en_a), and the low comp_ok then asserts
+rst_n. A rail that fell in sleep reads high at first all the same, as the next note shows.
+The slowest comparator seen at wake came 1.17 us after en_a, at vfall + 20 mV at ss, 125
+C. The bias detector is unchanged, so the core was not redrawn. The wake bench now sleeps
+0.3 and 1 us at 3.3 V besides its two 5 us sleeps, and the logic bench's bias model
+reports bias within 3 ns of a wake after an off time under 2 us, with comp_ok 0.8 us after
+en_a.
 
 | corner | wake_resets, ctrl of 8dc8a4a | wake_resets, now | wake time, now |
 |---|---|---|---|
@@ -1092,6 +1093,10 @@ with a good rail, since a rail 20 mV above the threshold leaves the tap only 8 m
 settle into. The mend belongs to the divider, for example a tap held near its working
 level through sleep or a faster string at wake, and is not made here. The row stays listed
 as missed.
+
+With the fall to 2.90 V taken out of the fast_hot deck of the CI run at 18999ae (run by
+ngspice), rst_n stayed high after the last wake, so the row's measure found no fall and
+printed no figure, and the same deck's wake_resets stayed 0.
 
 ## Supply run at 2.7 V stopped after the wake change
 
