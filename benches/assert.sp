@@ -10,7 +10,7 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1 tmax=5n
+.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1 tmax=10n
 .csparam tmax={tmax}
 vrefsup refsup avdd 0
 
@@ -26,7 +26,7 @@ vavdd avdd_src 0 pwl(0 0 10u 3.10 25u 3.10 25.01u 2.90 28u 2.90 29u 3.3
 .control
 set num_threads=1
 save v(avdd) v(rst_n)
-* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN
+* steps held to tmax (10 ns): a longer step across a switching event can send Newton to NaN
 tran 5n 118u 0 $&tmax
 meas tran released find v(rst_n) at=24.9u
 meas tran fall when v(rst_n)=0.5 fall=1 td=25u

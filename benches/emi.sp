@@ -10,7 +10,7 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=5u t_emi=87u t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=0.5u tmax=5n
+.param i_emi=5u t_emi=87u t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=0.5u tmax=10n
 .csparam tmax={tmax}
 vrefsup refsup avdd 0
 
@@ -33,7 +33,7 @@ bavdd avdd_src 0 v=v(railpwl) + (v(held) + 0.05 - v(railpwl))*min(max((time - 15
 .control
 set num_threads=1
 save v(avdd) v(rst_n) v(xdut.comp_d) i(vimonm)
-* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN
+* steps held to tmax (10 ns): a longer step across a switching event can send Newton to NaN
 tran 50n 208u 0 $&tmax
 meas tran vfall_quiet find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=34u
 meas tran vfall_injected find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=101u

@@ -10,7 +10,7 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=0.5u t_ovr_off=30u code_ovr=16 t_code=1 t_imon=1 tmax=5n
+.param i_emi=0 t_emi=0 t_ovr=0.5u t_ovr_off=30u code_ovr=16 t_code=1 t_imon=1 tmax=10n
 .csparam tmax={tmax}
 vrefsup refsup avdd 0
 
@@ -21,7 +21,7 @@ vavdd avdd_src 0 pwl(0 0 10u {vrail} 60u {vrail})
 .control
 set num_threads=1
 save v(rst_n) v(ready) v(xdut.cal_d)
-* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN
+* steps held to tmax (10 ns): a longer step across a switching event can send Newton to NaN
 tran 50n 60u 0 $&tmax
 
 * released on the override with no search

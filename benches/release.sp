@@ -10,7 +10,7 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1 tmax=5n
+.param i_emi=0 t_emi=0 t_ovr=1 t_ovr_off=2 code_ovr=16 t_code=1 t_imon=1 tmax=10n
 .csparam tmax={tmax}
 vrefsup refsup avdd 0
 
@@ -22,7 +22,7 @@ vavdd avdd_src 0 pwl(0 0 10u {vrail} 30u {vrail} 31u 2.90 32u 2.90 82u 3.15 90u 
 .control
 set num_threads=1
 save v(avdd) v(rst_n) v(xdut.comp_d)
-* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN
+* steps held to tmax (10 ns): a longer step across a switching event can send Newton to NaN
 tran 50n 112u 0 $&tmax
 meas tran cross_a when v(avdd)=3.05 rise=1
 meas tran rise_a when v(rst_n)=0.5 rise=1
@@ -36,7 +36,5 @@ let t_release_us = (rise_b - cross_b)*1e6
 print t_release_us
 let t_release_us = (rise_c - cross_c)*1e6
 print t_release_us
-let t_release_fast_us = t_release_us
-print t_release_fast_us
 .endc
 .end

@@ -15,7 +15,7 @@
 * over the disabled window (t_dis to t_end). The slow stretches shorten the run.
 * The disabled window opens 22 us after en falls, because the divider's string takes about
 * 15 us to float up to the rail once its switch opens.
-.param t_en=1.1u t_on=25.1u t_off=25.8u t_sleep=26.1u t_dis=48.1u t_end=48.8u t_paced=1.2u tmax=5n
+.param t_en=1.1u t_on=25.1u t_off=25.8u t_sleep=26.1u t_dis=48.1u t_end=48.8u t_paced=1.2u tmax=4n
 .csparam vdd=vdd
 .csparam t_en=t_en
 .csparam t_on=t_on
@@ -141,9 +141,10 @@ end
 alter @vpace[pwl] = pace_corners
 
 save i(vavdd) i(vdvdd) i(viref) v(rst_n) v(xdut.en_a) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
-* Steps are held to tmax (5 ns). Across a slow internal edge, such as bias_ok, a step of 40 ns
+* Steps are held to tmax (4 ns). Across a slow internal edge, such as bias_ok, a step of 40 ns
 * sent Newton off through ctrl, and the retry from that iterate converged with ctrl's flops
-* flipped, so the run went on from a wrong state.
+* flipped, so the run went on from a wrong state. At 5 ns the run with the rail at 2.7 V
+* stopped with "timestep too small" while the bias started.
 tran 50n 48.8u 0 $&tmax
 
 * states at the start of the enabled window and the end of the disabled one

@@ -10,26 +10,30 @@
 .include ../build/ctrl/ctrl_logic.spice
 .include harness.spice
 .param vdd=1.2 vrail=3.3
-.param i_emi=0 t_emi=0 t_ovr=81u t_ovr_off=2 code_ovr=16 t_code=131u t_imon=1 tmax=5n
+.param i_emi=0 t_emi=0 t_ovr=81u t_ovr_off=2 code_ovr=16 t_code=121u t_imon=1 tmax=10n
 .csparam tmax={tmax}
+* the trimmed fall ends here; the model bench's transistor run stops at it
+.param t_trimmed_end=80u
+.csparam t_trimmed_end={t_trimmed_end}
 vrefsup refsup avdd 0
 
-* supplies: slow ramps only within 60 mV of a trip
+* supplies: slow ramps only near a trip; each fall spans 3.03 to 2.97 V, the limits of the
+* falling threshold and 5 mV beyond them
 vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd})
 vavdd avdd_src 0 pwl(0 0 5u 2.90 10u 3.015 13u 3.015 43u 3.075 49u 3.075 50u 3.03 80u 2.97 81u 2.95
-+ 83u 3.10 89u 3.10 90u 3.04 130u 2.96
-+ 133u 3.10 140u 3.10 141u 3.04 181u 2.96)
++ 83u 3.10 89u 3.10 90u 3.03 120u 2.97
++ 123u 3.10 130u 3.10 131u 3.03 161u 2.97)
 
 .control
 set num_threads=1
 save v(avdd) v(xdut.comp_d) v(xdut.tap) v(vref) i(vvref) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
-* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN
-tran 50n 181u 0 $&tmax
+* steps held to tmax (10 ns): a longer step across a switching event can send Newton to NaN
+tran 50n 161u 0 $&tmax
 meas tran vrise_v find v(avdd) when v(xdut.comp_d)=0.5 rise=1 td=13u
 meas tran vfall_v find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=50u
 meas tran vfall_untrimmed_v find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=90u
-meas tran vfall_next_v find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=141u
+meas tran vfall_next_v find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=131u
 let hyst_mv = (vrise_v - vfall_v)*1000
 
 * divider ratio and reference on the quiet plateau, read away from any crossing

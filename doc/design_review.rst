@@ -222,7 +222,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        trip_desyncs, emi_desyncs, release_desyncs, wake_desyncs, assert_desyncs,
        function_desyncs and override_desyncs. A stopped run counts through its "tool:"
        row and its 2 ns stand-in.
-     - open: 1 of the 83 deck runs of the CI run at 34aca76 stopped (trip slow_cold sample 6, at 87.0 us) and stands as a tool row with its 2 ns stand-in; every whole-monitor run that finished printed 0 desyncs. The CI run at 506aaf0 went through in all 83, and the full run at b62cf43 stopped in 6 (design notes)
+     - STATUS_F0
    * - F1
      - serious
      - A rail drop to 1.0 V within 20 ns starved the mirror and the comparator before the
@@ -319,9 +319,12 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - moderate
      - CI took about 38 minutes against the 30-minute aim.
      - The supply bench, whose runs had reached the 30-minute limit, takes under 4 minutes
-       a run (F12). The whole-monitor benches ramp slowly only near the trips.
+       a run (F12). The whole-monitor benches ramp slowly only near the trips, hold their
+       steps to 10 ns rather than 5 ns, and the mismatch samples of the 1 us release and
+       the model's transistor run take short decks of their own (design notes, CI over two
+       hours).
      - CI wall time in the README
-     - missed: 4326 s, about 72 minutes, on 8 cores (CI run at 34aca76, README). It was 2816 s in the CI run at 4b63ca2, before the supply runs ran to their end at a 5 ns step and the model, logic bench, flow and their faults were added
+     - STATUS_F9
    * - F10
      - moderate
      - The comparator and delay schematics were printed by scripts from device tables,
@@ -371,6 +374,107 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
      - met: ``make typical`` on a fresh clone of commit ef9e983 with an empty HOME exited
        0 in 483 s and printed the six benches' figures, every row with a limit met at typical (design
        notes)
+
+Review of the drawn monitor
+---------------------------
+
+The monitor with its core drawn and extracted was reviewed at commit 8dc8a4a. Its findings
+G1 to G14 stand here in short; the Review of the drawn monitor gives the runs behind each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 18 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - G1
+     - serious
+     - The search does not trim: most runs end on code 16, and the trimmed threshold's spread over the samples is no narrower than the untrimmed one. The second stage's output is not reset during eq, so a decision keeps the level of the one before it over a band of 1 to 2.5 steps.
+     - None made yet.
+     - trip bench over the mismatch samples (trim_residual)
+     - open: trim_residual missed (pending list)
+   * - G2
+     - serious
+     - The comparator bench equalises for 500 ns where ctrl gives one clock (100 ns), so its row passed a comparator that cannot decide within a search step.
+     - None made yet.
+     - comparator bench driven with ctrl's timing
+     - open: the bench is unchanged
+   * - G3
+     - serious
+     - After a brown-out with en high the mirror's output filter is re-armed only by en, so the bias returns slowly and the release comes late.
+     - None made yet.
+     - a bench of dips to 1.0 and 1.5 V with en high
+     - open: no such bench yet
+   * - G4
+     - serious
+     - A dip of the core supply with the rail up can corrupt ctrl's state without a reset, because dvdd_alive falls only at 0.34 to 0.66 V; a detector biased from the rail looks within reach.
+     - None made yet.
+     - a bench of core-supply dips with the rail at 3.3 V
+     - open: dvdd_alive_low_rail stays on the pending list
+   * - G5
+     - moderate
+     - ctrl clocks at 10 MHz while it waits, about 10 uA of the enabled current at 2.7 V.
+     - None made yet.
+     - supply_enabled at 2.7 V against 3.3 V
+     - open
+   * - G6
+     - moderate
+     - The mirror's stability row sees only the open state of its bypass.
+     - None made yet.
+     - mirror_stability in both states of the bypass
+     - open
+   * - G7
+     - moderate
+     - The drawn core's matching is weaker than its notes say: the first stage spreads over three rows, the trim DAC is not common-centroid, and a size change can split a matched group without an error.
+     - None made yet.
+     - the kit's DRC and LVS, the core's row, and a placement note
+     - open
+   * - G8
+     - moderate
+     - The project's LU.b check counts a p+ active with no contact as a tie, and its cases miss the 20 um boundary.
+     - None made yet.
+     - tests of the rule script
+     - open
+   * - G9
+     - moderate
+     - The datasheet misstates parts of the product (the trim, the residual's sign, rst_n in sleep, the meaning of typ, sample counts) and lacks what an integrator needs.
+     - None made yet beyond the conditions named under L2.
+     - datasheet regenerated from one named run
+     - open
+   * - G10
+     - moderate
+     - Three EMI figures are drift or resolution rather than injection, and are quoted without their stimulus-off readings.
+     - None made yet.
+     - each EMI figure with its stimulus-off reading
+     - open
+   * - G11
+     - minor
+     - The tool row of trip slow_cold sample 6 was asserted, not traced to its event and device.
+     - None made to trace it. The whole-monitor benches now hold steps to 10 ns (F9).
+     - that run in the CI run, and the row's reason
+     - STATUS_G11
+   * - G12
+     - minor
+     - The delay and mirror_emi benches drive their blocks with ideal parts in place of their neighbours.
+     - None made yet.
+     - the rows of those benches
+     - open
+   * - G13
+     - serious
+     - A comparator pulse near 2.3 V during power-up can start a search far below the threshold.
+     - None made yet.
+     - a power-up to 2.7 V held 20 us at every corner
+     - open
+   * - G14
+     - moderate
+     - The mirror's DC shift is quoted in nA, which hides that relative to its output the filtered mirror shifts far more than a plain mirror.
+     - None made yet.
+     - datasheet and README rows; the mirror_emi bench
+     - open
 
 Later findings
 --------------

@@ -1,4 +1,4 @@
-"""The model bench: block runs at one corner, the model's prediction and one transistor trip run."""
+"""The model bench: block runs at one corner, the model's prediction and the transistors' falling threshold."""
 
 import os
 import re
@@ -68,6 +68,44 @@ def stripped(source, folder, name):
     return path
 
 
+def first_fall(source, folder, name):
+    """The trip deck run to the end of its trimmed fall, measuring the falling threshold alone.
+
+    The stimulus and the step cap are the trip bench's own; the control block keeps its
+    save and tran lines, the tran stopped at the deck's t_trimmed_end, and its vfall_v measure.
+    """
+    body = stripped(source, folder, name)
+    lines, control, inside = [], [], False
+    for line in body.read_text().splitlines():
+        words = line.lower().split()
+        if words[:1] == [".control"]:
+            inside = True
+            continue
+        if words[:1] == [".endc"]:
+            inside = False
+            continue
+        (control if inside else lines).append(line)
+    kept = {}
+    for line in control:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in ("set", "save") and words[0] not in kept:
+            kept[words[0]] = line
+        elif words[0] == "tran" and len(words) == 5:
+            kept["tran"] = " ".join([words[0], words[1], "$&t_trimmed_end", words[3], words[4]])
+        elif words[:3] == ["meas", "tran", "vfall_v"]:
+            kept["meas"] = line
+    missing = [key for key in ("set", "save", "tran", "meas") if key not in kept]
+    if missing:
+        fail(f"{source.name}: the control block lacks its {', '.join(missing)} line")
+    if not any(line.split()[:2] == [".csparam", "t_trimmed_end={t_trimmed_end}"] for line in lines):
+        fail(f"{source.name} gives no t_trimmed_end to stop the transistor run at")
+    lines += [".control", kept["set"], kept["save"], kept["tran"], kept["meas"], ".endc"]
+    body.write_text("\n".join(lines) + "\n")
+    return body
+
+
 # figures
 
 def read_front(path):
@@ -127,8 +165,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     benches = ROOT / "benches"
 
-    # transistors: the trip bench itself, beside the block runs
-    trip = deck(folder, "trip", "model: transistor trip run", [stripped(benches / "trip.sp", folder, "trip")])
+    # transistors: the trip bench's deck to the end of its trimmed fall, beside the block runs
+    trip = deck(folder, "trip", "model: transistor trip run", [first_fall(benches / "trip.sp", folder, "trip")])
     trip_run = start(folder, trip)
 
     # blocks: front end and the mirror under injection

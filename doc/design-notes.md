@@ -1121,3 +1121,53 @@ took 142 minutes in all on its machine against 72 minutes for nearly the same ru
 34aca76, so every run was about twice as long. The bench now has 60 minutes. With them,
 `signoff sim signoff/monitor.toml function --corner slow_cold` at commit 6f041c9 went to
 its end in 38 minutes with every check met (ok = 1) and no desync.
+
+## CI over two hours
+
+The CI run at 18999ae took 142 minutes, and the same commit's landing run did not finish
+within two hours. Two things set the time. The whole-monitor benches held every step to
+5 ns, so the count of time points followed the simulated time (36,756 points for the
+181 us of a trip run), and 971 CPU-minutes of runs need about two hours on 8 cores however
+they are packed. signoff starts the runs in the order of the rows, the locked rows first,
+so the three function runs, the longest single runs (38 minutes at slow_cold), started
+only after every trip, emi, release, wake, assert and supply run, 74 minutes in.
+
+Four changes, none to a limit, a row's corners or its sample count:
+
+- The step cap of the whole-monitor benches is 10 ns, but for wake and supply. Each deck of the CI run at 18999ae rerun by ngspice with only the
+  cap changed gave the same figures: trip typical vfall 2.997671 V against 2.997692 V,
+  vrise 3.048031 V against 3.048035 V, hysteresis 50.36 mV against 50.34 mV; trip slow_cold
+  vfall 2.997856 V against 2.997861 V; release slow_cold sample 1 6.584, 4.018 and 7.403 us
+  against 6.581, 4.017 and 7.402 us; function slow_cold ok = 1 with vrise_h 3.055592 V
+  and vfall_h 3.000796 V against 3.055594 V and 3.000773 V at 5 ns (the `signoff sim` run
+  at 6f041c9 above), in 22 minutes. The typical trip run has half the time points (18,792),
+  and its first 30 us took 78 s of analysis against 144 s at 5 ns. A 20 ns cap stopped the
+  same typical trip run with "timestep too small" at 66.1 us, so the cap stays at 10 ns.
+  Trip slow_cold sample 6, which stopped at 87.0 us at 5 ns in every CI run since the core
+  was extracted, went to its end at 10 ns: vfall 2.99914 V, code 17, residual -0.43 steps,
+  as its 2 ns stand-in. The wake bench keeps 5 ns: at 10 ns its run at slow_cold stopped
+  with "timestep too small" at 109.37 us, at the low-rail assertion, and the bench is three
+  runs, so the cap costs little there. That choice was made after seeing the stop. The
+  supply bench, whose ctrl runs on the kit's transistors, now holds steps to 4 ns: at 5 ns
+  its run at 2.7 V stopped (see above), and at 4 ns all three of its runs, repeated by
+  ngspice from the decks of the CI run at 18999ae, went to their end in about 18.5 minutes
+  each, with 34.66, 24.06 and 24.50 uA enabled and 39.05, 40.39 and 40.49 nA disabled at
+  2.7, 3.3 and 3.6 V.
+- The trip bench's falls at codes 16 and 17 span 3.03 to 2.97 V in 30 us, as the trimmed
+  fall does, instead of 3.04 to 2.96 V in 40 us. In the CI run at 18999ae the untrimmed
+  falls of the 32 runs that finished lay at 2.9877 to 3.0068 V. The new deck at 10 ns,
+  from the same run's decks, gave at typical sample 5 2.997521, 2.988820 and 2.991349 V
+  (vfall, code 16, code 17) against 2.997523, 2.988823 and 2.991374 V; at fast_hot
+  sample 5, the lowest untrimmed fall, 3.010334, 2.987655 and 2.990129 V against 3.010329,
+  2.987666 and 2.990125 V; and at slow_cold sample 4 2.995572, 2.992357 and 2.995595 V
+  against 2.995580, 2.992298 and 2.995608 V, in 10.7 minutes against 21.2.
+- release_fast_ramp reads a bench of its own, release_fast: the release bench's last
+  power-up alone, after a power-up in 10 us and a release, the rail lost for 5 us and back
+  in 1 us, 42 us in all against the release bench's 112 us. At 5 ns steps its slow_cold
+  samples 1, 2 and 4 released 7.400, 7.503 and 7.603 us after the crossing, against 7.402,
+  7.503 and 7.602 us on the release bench in the CI run at 18999ae. Its own desync row
+  counts its log, as for every whole-monitor bench.
+- The model bench's transistor run is the trip deck stopped at the end of its trimmed
+  fall (80 us), with the trip deck's stimulus and step cap and only its vfall measure.
+  `signoff sim signoff/monitor.toml model --corner typical` gave vfall_transistor_v
+  2.9977 V and model_agreement 0.136 mV, as in the CI run at 18999ae, in 4.8 minutes.
