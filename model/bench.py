@@ -37,12 +37,17 @@ def start(folder, path):
     return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish(folder, process, name):
+def finish(folder, process, name, needed=True):
+    """The run's log; a run that failed ends the bench, or gives None where it is not needed."""
     status = process.wait()
     log = (folder / f"{name}.log").read_text(errors="replace")
     errors = [line for line in log.splitlines() if re.match(r"\s*(Error|.*failed!)", line)]
     if status != 0 or errors:
-        fail(f"the {name} run failed ({errors[0].strip() if errors else f'exit {status}'}), see {name}.log")
+        message = f"the {name} run failed ({errors[0].strip() if errors else f'exit {status}'}), see {name}.log"
+        if needed:
+            fail(message)
+        print(f"model: {message}", file=sys.stderr)
+        return None
     return log
 
 
@@ -203,8 +208,10 @@ def main():
     except (OSError, ValueError) as error:
         fail(str(error))
 
-    trip_log = finish(folder, trip_run, "trip")
-    vfall_transistor = read_printed(trip_log, "vfall_v")
+    # The model's own figures stand without the transistor run. Where that run gives no
+    # falling threshold, the agreement figures are not printed, and their row has no value.
+    trip_log = finish(folder, trip_run, "trip", needed=False)
+    vfall_transistor = None if trip_log is None else read_printed(trip_log, "vfall_v")
 
     # the model
     prediction = monitor.predict(figures, VREF)
@@ -224,8 +231,6 @@ def main():
         "code": prediction["code"],
         "offset_mv": prediction["offset"] * 1e3,
         "vfall_v": prediction["vfall"],
-        "vfall_transistor_v": vfall_transistor,
-        "vfall_error_mv": abs(prediction["vfall"] - vfall_transistor) * 1e3,
         "hyst_mv": prediction["hysteresis"] * 1e3,
         "bias_sensitivity_mv_per_ua": sensitivity * 1e3 * 1e-6,
         "mirror_dc_shift_na": abs(dc_shift) * 1e9,
@@ -235,6 +240,9 @@ def main():
         "noise_crossing_rate_mhz": crossing_rate * 1e-6,
         "log10_false_trip_rate": log_rate,
     }
+    if vfall_transistor is not None:
+        printed["vfall_transistor_v"] = vfall_transistor
+        printed["vfall_error_mv"] = abs(prediction["vfall"] - vfall_transistor) * 1e3
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
 

@@ -83,6 +83,7 @@ FROM_LOGS = [
     ("threshold_fall", "trip", "vfall_v", "V"),
     ("threshold_fall_untrimmed", "trip", "vfall_untrimmed_v", "V"),
     ("trim_residual", "trip", "residual_lsb", ""),
+    ("release_fast_ramp", "release_fast", "t_release_fast_us", "us"),
 ]
 
 

@@ -1134,7 +1134,8 @@ only after every trip, emi, release, wake, assert and supply run, 74 minutes in.
 
 Four changes, none to a limit, a row's corners or its sample count:
 
-- The step cap of the whole-monitor benches is 10 ns, but for wake and supply. Each deck of the CI run at 18999ae rerun by ngspice with only the
+- The step cap of the whole-monitor benches is 10 ns, but for wake, release_fast and supply
+  (below). Each deck of the CI run at 18999ae rerun by ngspice with only the
   cap changed gave the same figures: trip typical vfall 2.997671 V against 2.997692 V,
   vrise 3.048031 V against 3.048035 V, hysteresis 50.36 mV against 50.34 mV; trip slow_cold
   vfall 2.997856 V against 2.997861 V; release slow_cold sample 1 6.584, 4.018 and 7.403 us
@@ -1171,3 +1172,32 @@ Four changes, none to a limit, a row's corners or its sample count:
   fall (80 us), with the trip deck's stimulus and step cap and only its vfall measure.
   `signoff sim signoff/monitor.toml model --corner typical` gave vfall_transistor_v
   2.9977 V and model_agreement 0.136 mV, as in the CI run at 18999ae, in 4.8 minutes.
+
+The clean-clone CI run at 176486a, with these changes, took 81 minutes (577 CPU-minutes)
+against 142. The function runs started 47 minutes into the monitor's runs instead of 74,
+and the trip runs took about 7 minutes each at typical and 13 at slow_cold, against about
+12 and 21. It showed three things to mend:
+
+- Trip typical sample 3 stopped with "timestep too small" at 67.4 us, on the comparator's
+  falling crossing in the trimmed fall; at 5 ns, in the CI run at 18999ae, it had gone to
+  its end. Its deck from that run, repeated by ngspice with the step held to 5 ns, went to
+  its end with vfall 2.995153 V, vrise 3.041035 V, hysteresis 45.88 mV, code 16, a
+  residual of -1.87 steps and 0 desyncs, the same figures as at 5 ns before, and stands in
+  for it. threshold_fall is a "tool:" row again. With one stop in each of the two sets of
+  33 trip runs, the trip bench keeps 10 ns.
+- release_fast slow_cold sample 7 stopped at 6.61 us, during the first power-up, while the
+  other nine samples went through. The bench is ten short runs, so it keeps 5 ns, as wake
+  does; that choice, too, was made after seeing the stop. At 5 ns,
+  `signoff sim signoff/monitor.toml release_fast --corner slow_cold` took all ten samples
+  to their end: 7.400 to 7.800 us, 0 desyncs, sample 7 at 7.603 us.
+- The planted divider fault was not caught: under it the threshold moves to about 3.033 V,
+  above the start of the trimmed fall, so the shortened transistor run found no fall and
+  the model bench ended with an error, which leaves model_threshold without a value
+  rather than failing it. With the full trip deck the bench had ended normally under the
+  fault in the CI run at 18999ae. The model's own
+  figures no longer depend on the transistor run: where that run gives no falling
+  threshold, the bench prints the rest and leaves out the agreement figures, whose row
+  then has no value. `signoff sim signoff/monitor.toml model --corner typical` on a copy
+  with the fault's patch applied gave model_threshold 3.03316 V, outside its limits, and
+  no value for model_agreement; without the patch, at slow_cold, model_agreement
+  0.083 mV, as in the CI run.
