@@ -52,10 +52,18 @@ def test_values_from_the_runs_logs_skip_a_stopped_run(tmp_path):
     (good / "run.log").write_text("vfall_v             =  2.997692e+00\nresidual_lsb = -6.3e-01\n")
     (stopped / "run.log").write_text("tran simulation(s) aborted\nvfall_v             =  2.999135e+00\n")
     (nominal / "run.log").write_text("vfall_v             =  3.1e+00\n")
+    fast = tmp_path / "release_fast" / "slow_cold_sample_2"
+    fast_stopped = tmp_path / "release_fast" / "slow_cold_sample_7"
+    for folder in (fast, fast_stopped):
+        folder.mkdir(parents=True)
+    (fast / "run.log").write_text("t_release_fast_us = 7.5025100000e+00\n")
+    (fast_stopped / "run.log").write_text("tran simulation(s) aborted\n")
     rows = {name: [] for name, _, _, _ in datasheet.FROM_LOGS}
     missing = datasheet.read_logs(rows, tmp_path)
     assert rows["threshold_fall"] == [("typical", "typical sample 11", 2.997692, "V")]
     assert ("threshold_fall", "slow_cold sample 16") in missing
+    assert rows["release_fast_ramp"] == [("slow_cold", "slow_cold sample 2", 7.50251, "us")]
+    assert ("release_fast_ramp", "slow_cold sample 7") in missing
 
 
 def test_a_garbled_log_value_fails(tmp_path):
