@@ -24,8 +24,8 @@ vavdd avdd_src 0 pwl(0 0 10u {vrail} 20u {vrail} 21u 0 26u 0 27u {vrail} 42u {vr
 .control
 set num_threads=1
 save v(avdd) v(rst_n)
-* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN;
-* at 10 ns the run of slow_cold sample 7 stopped during the first power-up
+* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN,
+* as 10 ns did in slow_cold sample 7 during the first power-up
 tran 50n 42u 0 $&tmax
 meas tran rise_first when v(rst_n)=0.5 rise=1
 meas tran fall_lost when v(rst_n)=0.5 fall=1 td=20u

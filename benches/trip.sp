@@ -12,13 +12,13 @@
 .param vdd=1.2 vrail=3.3
 .param i_emi=0 t_emi=0 t_ovr=81u t_ovr_off=2 code_ovr=16 t_code=121u t_imon=1 tmax=10n
 .csparam tmax={tmax}
-* the trimmed fall ends here; the model bench's transistor run stops at it
+* end of the trimmed fall, where the model bench's transistor run stops
 .param t_trimmed_end=80u
 .csparam t_trimmed_end={t_trimmed_end}
 vrefsup refsup avdd 0
 
-* supplies: slow ramps only near a trip; each fall spans 3.03 to 2.97 V, the limits of the
-* falling threshold and 5 mV beyond them
+* supplies: slow ramps only near a trip, every fall from 3.03 to 2.97 V (the limits of the
+* falling threshold and 5 mV beyond)
 vdvdd dvdd_src 0 pwl(0 0 1u {vdd})
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd})
 vavdd avdd_src 0 pwl(0 0 5u 2.90 10u 3.015 13u 3.015 43u 3.075 49u 3.075 50u 3.03 80u 2.97 81u 2.95

@@ -42,8 +42,8 @@ sdrain_drawn xdut.xcore.xmirror_x 0 drain 0 drainswitch
 .control
 set num_threads=1
 save v(avdd) v(rst_n) v(ready) v(xdut.comp_d) v(xdut.cal_d) v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0)
-* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN;
-* at 10 ns the run at slow_cold stopped at the low-rail assertion
+* steps held to tmax (5 ns): a longer step across a switching event can send Newton to NaN,
+* as 10 ns did at slow_cold at the low-rail assertion
 tran 50n 110u 0 $&tmax
 meas tran vfall find v(avdd) when v(xdut.comp_d)=0.5 fall=1 td=49u
 meas tran vhold find v(avdd) at=99u

@@ -7,8 +7,8 @@ once it ran. Each table keeps the failing cases shown, their severity, the fix t
 the design, and the test or run that covers each one. The status column says what that
 test shows now. Figures name the run that made them. The "CI run at 34aca76" is the
 clean-clone run of ``.ci/run`` of 2026-12-26 at that commit, with an empty HOME, with the core extracted in
-every whole-monitor bench. The "CI run at 18999ae" is the same kind of run of 2026-12-27 at that
-commit. Other runs are named where they are used.
+every whole-monitor bench. The "CI run at 18999ae" and the "CI run at 5b1c57d" are the same
+kind of run of 2026-12-27 at those commits. Other runs are named where they are used.
 
 First review
 ------------
@@ -47,7 +47,7 @@ First review
      - Hysteresis flows while hyst_en is high and comp_ok is low or rel is low. ctrl
        holds hyst_en low in the search and in wake until ready.
      - wake bench at vfall + 20 mV (wake_resets); function bench at 20 mV/us
-     - met: no reset through the four wakes of the wake bench at the three corners (CI run at 18999ae, extracted core), and function check e at the three corners (CI run at 34aca76)
+     - met: no reset through the four wakes of the wake bench at the three corners (CI run at 5b1c57d, extracted core), and function check e at the three corners (CI run at 34aca76)
    * - R4
      - serious
      - A core supply rising after the rail never reset ctrl, and ls_up latches without
@@ -113,7 +113,7 @@ First review
      - The filter node is isolated while off, and a start-up kick charges it at about
        60 uA until the output branch conducts, at power-up and on wake.
      - wake bench with the filter node drained to 0 V
-     - met: ready 1.52 to 1.73 us after enable with the filter node drained before the wake, at the three corners (CI run at 18999ae, extracted core)
+     - met: ready 1.52 to 1.73 us after enable with the filter node drained before the wake, at the three corners (CI run at 5b1c57d, extracted core)
    * - R12
      - moderate
      - Enabled current reached 42 to 43 uA.
@@ -222,7 +222,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        trip_desyncs, emi_desyncs, release_desyncs, wake_desyncs, assert_desyncs,
        function_desyncs and override_desyncs. A stopped run counts through its "tool:"
        row and its 2 ns stand-in.
-     - STATUS_F0
+     - open: 1 of the 83 deck runs of the CI run at 5b1c57d stopped (trip typical sample 3, at 67.4 us) and stands as a tool row with its 5 ns stand-in; every whole-monitor run that finished printed 0 desyncs. Trip slow_cold sample 6, stopped at 5 ns in every run since the core was extracted, went through at 10 ns (design notes)
    * - F1
      - serious
      - A rail drop to 1.0 V within 20 ns starved the mirror and the comparator before the
@@ -324,7 +324,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        the model's transistor run take short decks of their own (design notes, CI over two
        hours).
      - CI wall time in the README
-     - STATUS_F9
+     - missed: 4,910 s, about 82 minutes, on 8 cores (CI run at 5b1c57d, README), against 8,517 s in the CI run at 18999ae
    * - F10
      - moderate
      - The comparator and delay schematics were printed by scripts from device tables,
@@ -456,7 +456,7 @@ G1 to G14 stand here in short; the Review of the drawn monitor gives the runs be
      - The tool row of trip slow_cold sample 6 was asserted, not traced to its event and device.
      - None made to trace it. The whole-monitor benches now hold steps to 10 ns (F9).
      - that run in the CI run, and the row's reason
-     - STATUS_G11
+     - open: that run went to its end at 10 ns steps in the CI run at 5b1c57d (2.9991 V), and trip typical sample 3 stopped there instead; neither stop is traced to a device
    * - G12
      - minor
      - The delay and mirror_emi benches drive their blocks with ideal parts in place of their neighbours.
@@ -496,7 +496,7 @@ Faults found in runs after the reviews above.
      - Wakes after 0.3 or 1 us of sleep reset the core at 3.3 V.
      - WAKE waits for comp_ok, at most 2.0 us.
      - wake bench, sleeps of 0.3 and 1 us
-     - met at every corner (CI run at 18999ae)
+     - met at every corner (CI run at 5b1c57d)
    * - L2
      - minor
      - The datasheet's release, assertion and hysteresis rows named no ramp or step.

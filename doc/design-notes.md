@@ -1167,7 +1167,9 @@ Four changes, none to a limit, a row's corners or its sample count:
   in 1 us, 42 us in all against the release bench's 112 us. At 5 ns steps its slow_cold
   samples 1, 2 and 4 released 7.400, 7.503 and 7.603 us after the crossing, against 7.402,
   7.503 and 7.602 us on the release bench in the CI run at 18999ae. Its own desync row
-  counts its log, as for every whole-monitor bench.
+  counts its log, as for every whole-monitor bench. With its stimulus off (the rail held
+  up after the first power-up), its nominal deck at slow_cold found no loss and no second
+  crossing and printed no release time.
 - The model bench's transistor run is the trip deck stopped at the end of its trimmed
   fall (80 us), with the trip deck's stimulus and step cap and only its vfall measure.
   `signoff sim signoff/monitor.toml model --corner typical` gave vfall_transistor_v
@@ -1201,3 +1203,7 @@ and the trip runs took about 7 minutes each at typical and 13 at slow_cold, agai
   with the fault's patch applied gave model_threshold 3.03316 V, outside its limits, and
   no value for model_agreement; without the patch, at slow_cold, model_agreement
   0.083 mV, as in the CI run.
+
+The clean-clone CI run at 5b1c57d, with those mends, took 82 minutes (4,910 s). The
+monitor's runs took 73 minutes and the planted faults 6, all three caught. It ended in
+SIGNOFF OPEN, with trip typical sample 3 stopped as before and every other run through.
