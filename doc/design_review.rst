@@ -222,7 +222,7 @@ netlists, benches, ctrl and run logs, with short block runs and one clean-clone 
        trip_desyncs, emi_desyncs, release_desyncs, wake_desyncs, assert_desyncs,
        function_desyncs and override_desyncs. A stopped run counts through its "tool:"
        row and its 2 ns stand-in.
-     - open: 1 of the 83 deck runs of the CI run at 5b1c57d stopped (trip typical sample 3, at 67.4 us) and stands as a tool row with its 5 ns stand-in; every whole-monitor run that finished printed 0 desyncs. Trip slow_cold sample 6, stopped at 5 ns in every run since the core was extracted, went through at 10 ns (design notes)
+     - open: 1 of the 83 deck runs of the CI run at 5b1c57d stopped (trip typical sample 3, at 67.4 us) and stands as a tool row with its 5 ns stand-in; every whole-monitor run that finished printed 0 desyncs. Trip slow_cold sample 6, stopped at 5 ns in every CI run since e2e814d, went through at 10 ns (design notes)
    * - F1
      - serious
      - A rail drop to 1.0 V within 20 ns starved the mirror and the comparator before the

@@ -95,7 +95,7 @@ fails too. Its rows stand in `signoff/pending` with reasons that start with "too
 the same deck with the step held to 5 ns stands in for it (design notes): vfall 2.9952 V,
 hysteresis 45.9 mV and a residual of -1.87 steps. Every other whole-monitor run went to
 its end and printed 0 desyncs, trip slow_cold sample 6, which had stopped at 5 ns steps in
-every earlier run, among them. The search residual spreads over more than the ±0.75 step
+every CI run since e2e814d, among them. The search residual spreads over more than the ±0.75 step
 of its row, which stays listed as missed after three recorded attempts, and so does the
 fall level of dvdd_alive at a 2.7 V rail. A brown-out that began in sleep is reported 2.3
 to 4.4 us after the wake, against the project's own 3 us row, because the divider's tap

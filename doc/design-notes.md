@@ -1135,8 +1135,8 @@ only after every trip, emi, release, wake, assert and supply run, 74 minutes in.
 Four changes, none to a limit, a row's corners or its sample count:
 
 - The step cap of the whole-monitor benches is 10 ns, but for wake, release_fast and supply
-  (below). Each deck of the CI run at 18999ae rerun by ngspice with only the
-  cap changed gave the same figures: trip typical vfall 2.997671 V against 2.997692 V,
+  (below). Each deck of the CI run at 18999ae rerun by ngspice with only the cap changed
+  gave the same figures: trip typical vfall 2.997671 V against 2.997692 V,
   vrise 3.048031 V against 3.048035 V, hysteresis 50.36 mV against 50.34 mV; trip slow_cold
   vfall 2.997856 V against 2.997861 V; release slow_cold sample 1 6.584, 4.018 and 7.403 us
   against 6.581, 4.017 and 7.402 us; function slow_cold ok = 1 with vrise_h 3.055592 V
@@ -1144,8 +1144,8 @@ Four changes, none to a limit, a row's corners or its sample count:
   at 6f041c9 above), in 22 minutes. The typical trip run has half the time points (18,792),
   and its first 30 us took 78 s of analysis against 144 s at 5 ns. A 20 ns cap stopped the
   same typical trip run with "timestep too small" at 66.1 us, so the cap stays at 10 ns.
-  Trip slow_cold sample 6, which stopped at 87.0 us at 5 ns in every CI run since the core
-  was extracted, went to its end at 10 ns: vfall 2.99914 V, code 17, residual -0.43 steps,
+  Trip slow_cold sample 6, which stopped at 87.0 us at 5 ns in every CI run since e2e814d,
+  went to its end at 10 ns: vfall 2.99914 V, code 17, residual -0.43 steps,
   as its 2 ns stand-in. The wake bench keeps 5 ns: at 10 ns its run at slow_cold stopped
   with "timestep too small" at 109.37 us, at the low-rail assertion, and the bench is three
   runs, so the cap costs little there. That choice was made after seeing the stop. The
@@ -1182,7 +1182,9 @@ and the trip runs took about 7 minutes each at typical and 13 at slow_cold, agai
 
 - Trip typical sample 3 stopped with "timestep too small" at 67.4 us, on the comparator's
   falling crossing in the trimmed fall; at 5 ns, in the CI run at 18999ae, it had gone to
-  its end. Its deck from that run, repeated by ngspice with the step held to 5 ns, went to
+  its end. Its deck repeated by ngspice with the waveforms written out stops at the same
+  time, with the rail at 2.99520 V and comp_d still high, 0.05 mV above the rail level at
+  which comp_d falls in the 5 ns run, every step before it 10 ns long. Its deck from that run, repeated by ngspice with the step held to 5 ns, went to
   its end with vfall 2.995153 V, vrise 3.041035 V, hysteresis 45.88 mV, code 16, a
   residual of -1.87 steps and 0 desyncs, the same figures as at 5 ns before, and stands in
   for it. threshold_fall is a "tool:" row again. With one stop in each of the two sets of
@@ -1191,15 +1193,20 @@ and the trip runs took about 7 minutes each at typical and 13 at slow_cold, agai
   other nine samples went through. The bench is ten short runs, so it keeps 5 ns, as wake
   does; that choice, too, was made after seeing the stop. At 5 ns,
   `signoff sim signoff/monitor.toml release_fast --corner slow_cold` took all ten samples
-  to their end: 7.400 to 7.800 us, 0 desyncs, sample 7 at 7.603 us.
+  to their end: 7.400 to 7.800 us, 0 desyncs, sample 7 at 7.603 us. In that run of
+  sample 7, written out by ngspice, bias_d falls at 6.628 us with the rail near 2.2 V and
+  comp_d pulses high for 14 ns at 6.688 us, the power-up pulse of G13 in the design review
+  table, so the 10 ns stop at 6.61 us lies at that event. The rest of the run is as the
+  bench intends: rst_n rises at 16.13 us and falls 0.26 us after the rail starts to fall,
+  and after the rail crosses 3.05 V again at 26.92 us a whole search runs (cal_d high from
+  28.13 to 30.63 us) before rst_n rises at 34.53 us.
 - The planted divider fault was not caught: under it the threshold moves to about 3.033 V,
   above the start of the trimmed fall, so the shortened transistor run found no fall and
   the model bench ended with an error, which leaves model_threshold without a value
   rather than failing it. With the full trip deck the bench had ended normally under the
-  fault in the CI run at 18999ae. The model's own
-  figures no longer depend on the transistor run: where that run gives no falling
-  threshold, the bench prints the rest and leaves out the agreement figures, whose row
-  then has no value. `signoff sim signoff/monitor.toml model --corner typical` on a copy
+  fault in the CI run at 18999ae. The model's own figures no longer depend on the
+  transistor run: where that run gives no falling threshold, the bench prints the rest and
+  leaves out the agreement figures, whose row then has no value. `signoff sim signoff/monitor.toml model --corner typical` on a copy
   with the fault's patch applied gave model_threshold 3.03316 V, outside its limits, and
   no value for model_agreement; without the patch, at slow_cold, model_agreement
   0.083 mV, as in the CI run.
